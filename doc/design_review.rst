@@ -1,0 +1,123 @@
+============================
+Kamora design review record
+============================
+
+1. Scope
+========
+
+The plan was reviewed before design work by reviewers who had no part in it
+and who were given only the requirements and the plan. A second reading of
+the plan raised four more cases. Each fault was shown with a failing case and
+the plan was fixed without easing any requirement. The table in section 2
+lists every case, the fix, and the row or test that covers it. A check marked
+*not yet run* needs the timed model or the layout, which are not built.
+
+2. Findings
+===========
+
+The findings below are all rated serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The clamp took its bias and threshold from the reference, which may
+       need 5 us to start, while the rail at 0 dBm rises at about 2 V/us.
+     - Trip on the rail alone (0.92 to 1.10 V), VG_OV on within 50 ns at
+       2.5 V/us, bleed of 50 uA or more, release 40 mV or more below trip.
+     - ``clamp_trip`` rows (trip level, delay, bleed, hysteresis);
+       ``overvoltage`` run both with every node but the rail at 0 V and from
+       a settled state at 1.20 V. The model's rail peak at 0 dBm start-up is
+       not yet run.
+   * - R2
+     - The shunt cut was sized at typical, where it is easiest. At ss_cold
+       the surplus lifts the rail to 0.90 to 0.95 V at 0 dBm and 1 uA.
+     - Cut below 1.0 uA into 0.70 V at 0 dBm with VG_REG at the amplifier's
+       highest output, at every corner; off-state cost proven on the same
+       width at ff_hot.
+     - ``shunt_range`` rows (cut at every corner, leakage at ff_hot);
+       ``regulation`` at 0 dBm and 1 uA at every corner.
+   * - R3
+     - The rectifier budget was set at -10 dBm while the sensitivity row is
+       at -11 dBm, and an rhigh-set bias moves the control current by a
+       factor of two over corners.
+     - Rectifier with match gives 15 uA or more at -11 dBm into 0.76 V at
+       every corner. Control current at most 3.6 uA at ff_hot and 0.84 V.
+     - ``sensitivity`` at every corner; ``control_current_corners`` row at
+       ff_hot and ss_cold.
+   * - R4
+     - Two poles below a 100 kHz crossover left 17 to 32 degrees of margin.
+     - Left-half-plane zero at or below the slowest rail pole; crossover at
+       least 200 kHz at the weakest point and at most a third of the output
+       pole at the strongest.
+     - ``loop_ac`` at every corner, power and load, printing crossover and
+       plant gain. The model's recovery rows are not yet run.
+   * - R5
+     - The hold followed the rail level, so a load-step dip handed the gates
+       back to VSS; end codes had no settled state.
+     - Latched hand-over, re-armed only below 0.50 to 0.55 V; release at
+       0.62 to 0.70 V with REF_OK.
+     - ``startup_levels`` rows (release, re-arm, brown-out, 0.65 V dip);
+       ``regulate_code0`` and ``regulate_code31`` at tt. The model's sweep
+       of all 32 codes is not yet run.
+   * - R6
+     - A net current within 1 uA allowed a 4 percent rail error, and 300
+       cycles removed only a fifth of it.
+     - The projected drift (net current x 1.6 us / 50 pF) must also be
+       within 4 mV, else the bench restarts from its end state, at most
+       three times, then prints no figure.
+     - ``tests/test_settle.py``; every rail bench prints its net current and
+       drift. The planted model set-point shift is not yet run.
+   * - R7
+     - Equal 0.9 percent steps gave -12.6 and +13.5 percent of span.
+     - Step of at least 1.1 percent of the code-16 lower leg and a written
+       5 percent budget.
+     - ``setpoint`` spans at every corner.
+   * - R8
+     - A whole-circuit trim search in each rail_trimmed point needed 167
+       whole-circuit runs, about 81 minutes of CI.
+     - Trim code found by the set-point DC search, no decoder, block runs
+       on a capped grid.
+     - Run times measured and given in the README.
+   * - S1
+     - The overvoltage row could pass with the clamp disconnected, because
+       a preset rail with a running amplifier already cuts the input. With
+       the hold armed only the VG_OV segment and the bleed act.
+     - ``overvoltage`` is also run with the hold armed (every node but the
+       rail at 0 V). The VG_OV segment alone must cut the rectifier at
+       0 dBm to 40 uA or less into 1.10 V at every corner.
+     - ``overvoltage`` (both starts); ``shunt_overvoltage_cut`` row.
+   * - S2
+     - A restart that corrects only VG_REG keeps the preset rail, and the
+       amplifier's integral path reveals the error too slowly.
+     - A restart corrects the rail with VG_REG, and a figure is accepted
+       only if the amplifier input, beyond what its DC output needs,
+       corresponds to less than 4 mV of rail.
+     - ``tests/test_settle.py``; rail benches print ``rail_error_mv``.
+   * - S3
+     - With a 25 kHz zero and a 200 kHz crossover the load-step dip takes
+       8 us to recover, and a model with only a bandwidth hides it.
+     - The timed model must carry the amplifier's zero and Miller state,
+       and the minimum crossover follows from the load-step response.
+     - Not yet run: needs the timed model and a transistor load step.
+   * - S4
+     - Measured with the loop open and the set point off 0.80 V, the
+       amplifier's output stage sits at a rail and draws nothing.
+     - The control-current bench balances the amplifier at its regulating
+       output (0.40 V) on the trimmed set point nearest the corner supply.
+     - ``control_current`` and ``control_current_corners`` print the output
+       level beside the current.
+
+3. Left to the designers
+========================
+
+The review did not check the amplifier's input range against VREF at
+ss_cold, the divider switches at ss_cold, the headroom of the reference and
+the clamp at 0.76 V, the shunts' off state under RF swing with the RF nodes at
+0 V DC, mismatch, the layout, the trim logic or the flow. The block benches
+cover the first five at the three corners.
