@@ -5,7 +5,7 @@ CELLS     := rectifier shunt_array error_amp reference startup_clamp trim_divide
 BUILD     := build
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 MODEL     := $(BUILD)/model/kamora_static
-CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM    := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 VERILATOR := verilator --binary -j 2 -Wall -Wno-fatal
 

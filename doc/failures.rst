@@ -166,3 +166,46 @@ first whole-circuit run at tt. Restarts that moved only VG_REG, or the rail by
 the amplifier's integral error, diverged. A secant on VG_REG over the
 restarts, with the rail and the amplifier's nodes taken from the DC sweep for
 that VG_REG, converges where the loop is fast enough.
+
+8. Rectifier, shunts and match
+==============================
+
+8.1 Match off resonance
+-----------------------
+The first match (10 um capacitor, 40 nH) delivered 0.06 uA, because the
+rectifier's own differential capacitance is only about 40 fF. L and C were
+swept with the rectifier and shunts in place (43 nH, 0.15 pF).
+
+8.2 Shunt across the legs leaked
+--------------------------------
+An NMOS from RF_P to RF_N sees the negative half swing as gate drive when it
+is off, and cost 2.4 to 4.2 uA at ff_hot. Shunts from each leg to VSS lift
+their own node on the 200 kohm bias and cost 0.28 uA or less.
+
+8.3 Longer shunts leaked more
+-----------------------------
+Shunts of 0.3 to 1 um length leaked more at ff_hot because long devices in
+this PDK have a lower threshold, so they stay at 0.13 um. The rectifier uses
+0.2 um for the same reason, which raised efficiency from 26.5 to 30.5 percent.
+
+8.4 Capacitor-coupled shunt
+---------------------------
+A capacitor in series with the shunt NMOS biased its own switch node upward
+and still passed about 100 uA at ss_cold with the gate at 0.65 V. It was
+dropped.
+
+8.5 Cut short at ss_cold
+------------------------
+A 100 um shunt met the cut at a 0.65 V gate but left 34 uA at 0.60 V at
+ss_cold. It is 140 um, with the match retuned for the added capacitance.
+
+8.6 Match tuned to one capacitor corner
+---------------------------------------
+ss transistors with bcs passives gave only 16.3 uA. Tuning the match between
+the two capacitor corners raised it to 23.8 uA.
+
+8.7 Latching stages
+-------------------
+Each CCDD stage behaves as a cross-coupled latch. From a symmetric start with
+the input shunted it draws up to 0.7 uA from the rail for about 0.5 us at
+ff_hot, so the cut cases of shunt_range start from the latched state.
