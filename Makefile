@@ -9,7 +9,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM    := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 VERILATOR := verilator --binary -j 2 -Wall -Wno-fatal
 
-.PHONY: all netlists model regulate test unit signoff clean
+.PHONY: all netlists model regulate test unit signoff plots clean
 
 # -----------------------------------------------------------------------------
 # Main job: whole circuit at typical
@@ -52,6 +52,10 @@ signoff: all
 	    signoff run $$config || status=1; \
 	done; \
 	echo "== pending"; cat signoff/pending; exit $$status
+
+# figures for the README, from the last signoff run (needs matplotlib)
+plots:
+	python3 scripts/plot_regulate.py
 
 clean:
 	rm -rf $(BUILD)
