@@ -95,9 +95,10 @@ The findings below are all rated serious.
    * - S2
      - A restart that corrects only VG_REG keeps the preset rail, and the
        amplifier's integral path reveals the error too slowly.
-     - A restart corrects the rail with VG_REG, and a figure is accepted
-       only if the amplifier input, beyond what its DC output needs,
-       corresponds to less than 4 mV of rail.
+     - A restart moves VG_REG and sets the rail and the amplifier's state
+       for it, with the rail also moved by part of the integral path's
+       error. A figure is accepted only if the Miller capacitor's drift over
+       the read window corresponds to less than 4 mV of rail.
      - ``tests/test_settle.py``; rail benches print ``rail_error_mv``.
    * - S3
      - With a 25 kHz zero and a 200 kHz crossover the load-step dip takes

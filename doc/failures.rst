@@ -165,7 +165,11 @@ The settled state from block runs left 1.1 to 6.2 uA of net current in the
 first whole-circuit run at tt. Restarts that moved only VG_REG, or the rail by
 the amplifier's integral error, diverged. A secant on VG_REG over the
 restarts, with the rail and the amplifier's nodes taken from the DC sweep for
-that VG_REG, converges where the loop is fast enough.
+that VG_REG, converges where the loop is fast enough. The first step is taken
+at twice the block plant's size, because the loop takes back about half of a
+start step within the run. The carrier's ripple shifts the amplifier from its
+DC relation at 10 uA, so the rail is also moved by 0.4 of the integral path's
+error once the net current is below 2 uA; the full error overshot.
 
 8. Rectifier, shunts and match
 ==============================
