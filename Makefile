@@ -9,7 +9,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM    := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 VERILATOR := verilator --binary -j 2 -Wall -Wno-fatal
 
-.PHONY: all netlists model regulate test unit signoff plots clean
+.PHONY: all netlists model regulate test unit signoff plots steps clean
 
 # -----------------------------------------------------------------------------
 # Main job: whole circuit at typical
@@ -56,6 +56,15 @@ signoff: all
 # figures for the README, from the last signoff run (needs matplotlib)
 plots:
 	python3 scripts/plot_regulate.py
+	python3 scripts/plot_transient.py startup
+
+# -----------------------------------------------------------------------------
+# Records too long for sign-off
+# -----------------------------------------------------------------------------
+# load and 10 dB input steps at tt, written to doc/steps_tt.csv and .png
+steps: all
+	signoff sim benches/records.toml steps --corner tt --out $(BUILD)/records/steps
+	python3 scripts/plot_transient.py steps
 
 clean:
 	rm -rf $(BUILD)

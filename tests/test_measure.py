@@ -93,6 +93,24 @@ def test_settle_time_ending_outside_fails():
         measure.settle_time([0.0, 1.0], [0.0, 0.5], 1.0, 0.1)
 
 
+def test_ripple_is_peak_to_peak_per_cycle():
+    times, values = sine(0.01, 0.4, 915e6, 30)
+    stop = times[-1]
+    assert measure.ripple(times, values, stop - 10 / 915e6, stop, 1 / 915e6) == pytest.approx(0.02, rel=0.01)
+
+
+def test_ripple_ignores_a_slow_ramp_across_cycles():
+    # 2 mV a cycle of drift, no ripple: each cycle swings only its own 2 mV
+    times, values = ramp(0.002 * 915e6, stop=10 / 915e6, points=401)
+    assert measure.ripple(times, values, 0.0, times[-1], 1 / 915e6) == pytest.approx(0.002, rel=0.01)
+
+
+def test_ripple_needs_whole_cycles():
+    times, values = sine(0.01, 0.4, 915e6, 30)
+    with pytest.raises(MeasureError):
+        measure.ripple(times, values, 0.0, 2.5 / 915e6, 1 / 915e6)
+
+
 def test_peak():
     times, values = sine(0.1, 1.2, 1e6, 2)
     assert measure.peak(times, values) == pytest.approx(1.3, abs=1e-3)

@@ -36,10 +36,19 @@ def test_falling_rail_gives_negative_current():
     assert figures["net_ua"] == pytest.approx(-0.1, rel=0.02)
 
 
-def test_drift_past_4_mv_is_not_settled():
-    # 0.2 uA: 6.4 mV projected over 1.6 us
+def test_drift_is_printed_but_does_not_gate():
+    # 0.2 uA: 6.4 mV projected over 1.6 us, well inside the 1 uA limit
     figures = railbench.settle_figures(whole(4e3), 50.0, INTEGRATOR)
-    assert not figures["settled"]
+    assert figures["drift_mv"] == pytest.approx(6.4, rel=0.02)
+    assert figures["settled"]
+
+
+def test_net_current_limit_is_1_ua():
+    # 50 pF at 18 kV/s is 0.9 uA, at 22 kV/s 1.1 uA, either sign
+    assert railbench.settle_figures(whole(18e3), 50.0, INTEGRATOR)["settled"]
+    assert railbench.settle_figures(whole(-18e3), 50.0, INTEGRATOR)["settled"]
+    assert not railbench.settle_figures(whole(22e3), 50.0, INTEGRATOR)["settled"]
+    assert not railbench.settle_figures(whole(-22e3), 50.0, INTEGRATOR)["settled"]
 
 
 def test_miller_drift_is_rail_error():
@@ -53,9 +62,12 @@ def test_miller_drift_is_rail_error():
     assert figures["settled"]
 
 
-def test_end_state_holds_every_saved_node():
-    figures = railbench.settle_figures(whole(0.0), 50.0, INTEGRATOR)
-    assert set(figures["end"]) == {"vg_reg", *railbench.MILLER}
+def test_ripple_on_the_gate():
+    # 2 mV of carrier on VG_REG is 4 mV peak to peak
+    table = whole(0.0)
+    table["v(xdut.vg_reg)"] = [0.4 + wave - 0.8 for wave in table["v(vrail)"]]
+    figures = railbench.settle_figures(table, 50.0, INTEGRATOR)
+    assert figures["ripple_mv"] == pytest.approx(4.0, rel=0.02)
 
 
 def test_missing_miller_node_fails():

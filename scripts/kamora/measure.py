@@ -92,6 +92,21 @@ def cycle_slope(times, values, start, stop, period):
     return cross / sum((centre - mean_centre) ** 2 for centre in centres)
 
 
+def ripple(times, values, start, stop, period):
+    """Largest peak-to-peak swing within one cycle over [start, stop]."""
+    times, values = _window(times, values, start, stop)
+    cycles = int(round((stop - start) / period))
+    if cycles < 1 or abs(cycles * period - (stop - start)) > 1e-3 * period:
+        raise MeasureError("the window must hold whole cycles")
+    swings = []
+    for index in range(cycles):
+        low, high = start + index * period, start + (index + 1) * period
+        inside = [_at(times, values, low), _at(times, values, high)]
+        inside += [value for time, value in zip(times, values) if low < time < high]
+        swings.append(max(inside) - min(inside))
+    return max(swings)
+
+
 def peak(times, values, start=None, stop=None):
     """Highest value in the window."""
     times, values = _series(times, values, need=1)

@@ -17,12 +17,12 @@ PERIOD        = 1 / CARRIER_HZ
 POINTS        = 40          # time steps per carrier cycle
 WHOLE_CYCLES  = 300
 READ_CYCLES   = 100
+RIPPLE_CYCLES = 10
 BLOCK_CYCLES  = 150
 BLOCK_READ    = 50
 STORE_PF      = 50.0
 LOOP_TAU      = 1.6e-6      # slowest loop time constant of the plan
 NET_LIMIT_UA  = 1.0
-DRIFT_LIMIT   = 4e-3
 ERROR_LIMIT   = 4e-3
 RESTARTS      = 3
 # share of a start step in VG_REG left in the net current at the end of a
@@ -35,6 +35,7 @@ CONTROL_NETS  = ("vg_reg", "vg_ov", "vfb", "vref", "nbias", "ref_ok")
 CONTROL_CELLS = {"xamp": "error_amp", "xref": "reference", "xclamp": "startup_clamp", "xdiv": "trim_divider"}
 # Miller capacitor of the error amplifier, plate to plate
 MILLER        = ("xamp.out1", "xamp.zero")
+STORE_CAPS    = [f"xcstore{index}" for index in range(1, 7)]
 INTEGRATOR_HZ = 1e3         # well below the amplifier zero, above its dominant pole
 # latch state of the start-up clamp once the hold is released, for DC runs
 RELEASED      = {"xclamp.hold": 0.0, "xclamp.released": 0.8}
@@ -71,9 +72,6 @@ class Bench:
         for instance, cell in CONTROL_CELLS.items():
             nodes += [f"{instance}.{node}" for node in spicerun.internal_nodes(self.circuits, cell)]
         return nodes
-
-    def pump_nodes_in_front(self):
-        return [f"xfront.{node}" for node in self.pump_nodes()]
 
     def pump_nodes(self):
         return [f"xrect.{node}" for node in spicerun.internal_nodes(self.circuits, "rectifier")]
@@ -189,7 +187,8 @@ wrdata rect.txt i(vrail) {' '.join(f'v(xfront.{node})' for node in pumps)}
     # Whole circuit
     # -------------------------------------------------------------------------
     def whole_run(self, code, pin_dbm, iload_ua, rail, vg_reg, control, pumps, name, cycles=WHOLE_CYCLES,
-                  hold_rail=None, extra_ic=None, uic=False, control_at=None):
+                  hold_rail=None, extra_ic=None, uic=False, control_at=None, saved_extra=(), points=POINTS,
+                  load=None, envelope=None):
         trims = " ".join("vrail" if (code >> bit) & 1 else "0" for bit in range(4, -1, -1))
         ic = {}
         if control is not None:
@@ -202,24 +201,29 @@ wrdata rect.txt i(vrail) {' '.join(f'v(xfront.{node})' for node in pumps)}
             ic["xdut.vg_reg"] = vg_reg
         if hold_rail is not None:
             ic.pop("vrail", None)
+        if uic and rail is not None:
+            # the storage capacitors keep their charge behind a series resistor
+            ic |= {f"xdut.{name}.1": rail for name in STORE_CAPS}
         supply = f"vhold vrail 0 {hold_rail}" if hold_rail is not None else ""
-        saved = ["v(vrail)"] + [f"v(xdut.{node})" for node in self.control_nodes()]
-        saved += [f"v(xdut.xfront.{node})" for node in self.pump_nodes()]
+        saved = ["v(vrail)", "v(xdut.vg_reg)", "v(xdut.vg_ov)"] + [f"v(xdut.{node})" for node in MILLER]
+        saved += [f"v({node})" for node in saved_extra]
         if hold_rail is not None:
             saved.append("i(vhold)")
+        presets = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()) if ic else ""
         stop = cycles * PERIOD
+        step = PERIOD / points
         body = f"""
 xdut   rfp rfn vrail 0 {trims} kamora
 xsrc   rfp rfn env dipole pin_dbm={pin_dbm}
-venv   env 0 1
-iload  vrail 0 {iload_ua}u
+venv   env 0 {envelope or 1}
+iload  vrail 0 {load or f'{iload_ua}u'}
 {supply}
-.ic {' '.join(f'v({node})={value:.6f}' for node, value in ic.items())}
+{presets}
 .save {' '.join(saved)}
 .control
 set wr_singlescale
 set wr_vecnames
-tran {PERIOD / POINTS:.4e} {stop:.6e} 0 {PERIOD / POINTS:.4e} {'uic' if uic else ''}
+tran {step:.4e} {stop:.6e} 0 {step:.4e} {'uic' if uic else ''}
 wrdata {name}.txt {' '.join(saved)}
 .endc
 """
@@ -255,48 +259,41 @@ print integ
     def regulate(self, code, pin_dbm, iload_ua, temp=None):
         """Rail over the last 100 cycles; None where the run never settled."""
         state = self.settled_state(code, pin_dbm, iload_ua, temp)
-        control = state["control"]
+        control, rows = state["control"], state["rows"]
         print(f"model_rail_v = {state['rail_v']:.6f}")
         print(f"model_vg_reg_v = {state['vg_reg_v']:.6f}")
         print(f"plant_ua_per_v = {state['plant_ua_per_v']:.4f}")
         if state["status"] != "regulating":
             print(f"# static model: {state['status']}")
-        rail, vg, pumps = state["rail_v"], state["vg_reg_v"], state["nodes"]
-        plant = state["plant_ua_per_v"]
-        integrator = self.integrator_gain(code, rail, control, temp)
+        integrator = self.integrator_gain(code, state["rail_v"], control, temp)
         print(f"integrator_per_s = {integrator:.4g}")
-        tried, offset = [], 0.0  # offset: rail apart from the DC relation
-        control_rail = rail
+        tried, correction, offset = [], 0.0, 0.0
         for attempt in range(RESTARTS + 1):
-            table = self.whole_run(code, pin_dbm, iload_ua, rail, vg, control, pumps, f"whole{attempt}",
-                                   control_at=control_rail)
+            if attempt:
+                state = self.solve(control, rows, iload_ua + correction)
+            rail, vg = state["rail_v"], state["vg_reg_v"]
+            table = self.whole_run(code, pin_dbm, iload_ua, rail + offset, vg, control, state["nodes"],
+                                   f"whole{attempt}", control_at=rail)
             figures = settle_figures(table, self.store_pf, integrator)
-            for key in ("net_ua", "drift_mv", "rail_error_mv"):
+            for key in ("net_ua", "drift_mv", "rail_error_mv", "ripple_mv"):
                 print(f"{key} = {figures[key]:.4f}")
             if figures["settled"]:
                 return figures["rail_v"], attempt
-            # Restart with VG_REG moved by a secant on the net current, within
-            # 1.5 times the plant's own step, and the amplifier's state set for
-            # it from the DC sweep. The carrier's ripple shifts the amplifier
-            # from its DC relation, so once the net current is small the rail is
-            # moved by part of the integral path's error; the full error
-            # overshot, because the window still holds the loop's response.
-            # The pump nodes keep their end state.
-            tried.append((vg, figures["net_ua"]))
-            planned = -tried[-1][1] / (LOOP_TAKEBACK * plant) if plant < 0 else 0.0
-            step = planned
+            # Re-solve the model with the run's surplus as extra load. The loop
+            # takes back part of the start error within the run, so the first
+            # correction is scaled up by that share, and later ones follow a
+            # secant over the runs. Once the surplus is small, the rail is also
+            # moved by part of the integral path's error, which the carrier's
+            # ripple leaves apart from the DC relation.
+            tried.append((correction, figures["net_ua"]))
+            step = figures["net_ua"] / LOOP_TAKEBACK
             if len(tried) >= 2 and tried[-1][0] != tried[-2][0]:
                 secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
                 if secant < 0:
                     step = -tried[-1][1] / secant
-            limit = 1.5 * abs(planned) + 1e-3
-            vg = min(max(vg + max(min(step, limit), -limit), 0.0), 1.0)
+            correction += step
             if abs(figures["net_ua"]) <= 2 * NET_LIMIT_UA:
                 offset = max(min(offset + 0.4 * figures["rail_error_mv"] * 1e-3, 0.03), -0.03)
-            rail_end = figures["rail_end"]
-            control_rail = control.rail_for_output(vg) if control.covers_output(vg) else rail_end
-            rail = control_rail + offset
-            pumps = [figures["end"][node] * rail / rail_end for node in self.pump_nodes_in_front()]
         return None, RESTARTS
 
 
@@ -357,11 +354,13 @@ class MeasureFailure(RuntimeError):
 
 
 def settle_figures(table, store_pf, integrator):
-    """The plan's settle conditions over the last 100 cycles of a whole-circuit run.
+    """The settle conditions over the last 100 cycles of a whole-circuit run.
 
     integrator is the rate of VG_REG per volt of rail, below the amplifier's
     zero (1/s). The Miller capacitor's drift over the window, divided by it,
-    is the rail error that the integral path still has to remove."""
+    is the rail error that the integral path still has to remove. The
+    projected drift of the net current over the loop's time constant is
+    printed only, because the loop returns that transient to the set point."""
     time = table["time"]
     stop = time[-1]
     start = stop - READ_CYCLES * PERIOD
@@ -372,17 +371,13 @@ def settle_figures(table, store_pf, integrator):
         raise MeasureFailure("the integrator gain must be positive")
     miller = [high - low for high, low in zip(table[f"v(xdut.{MILLER[0]})"], table[f"v(xdut.{MILLER[1]})"])]
     error = -measure.cycle_slope(time, miller, start, stop, PERIOD) / integrator
-    end = {key[len("v(xdut."):-1]: values[-1] for key, values in table.items() if key.startswith("v(xdut.")}
     return {
         "rail_v": measure.average(time, rail, start, stop),
         "net_ua": net_ua,
         "drift_mv": drift * 1e3,
         "rail_error_mv": error * 1e3,
-        "settled": abs(net_ua) <= NET_LIMIT_UA and drift <= DRIFT_LIMIT and abs(error) <= ERROR_LIMIT,
-        "vg_end": measure.average(time, table["v(xdut.vg_reg)"], stop - 10 * PERIOD, stop),
-        "rail_end": measure.average(time, rail, stop - 10 * PERIOD, stop),
-        "end_rail": rail[-1],
-        "end": end,
+        "ripple_mv": measure.ripple(time, table["v(xdut.vg_reg)"], stop - RIPPLE_CYCLES * PERIOD, stop, PERIOD) * 1e3,
+        "settled": abs(net_ua) <= NET_LIMIT_UA and abs(error) <= ERROR_LIMIT,
     }
 
 
