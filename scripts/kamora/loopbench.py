@@ -104,11 +104,11 @@ def bench_loop_ac(bench, code=16):
     if state["status"] != "regulating":
         raise MeasureFailure(f"no regulating point at {pin} dBm, {iload} uA: {state['status']}")
     rail, vg, nodes = state["rail_v"], state["vg_reg_v"], state["nodes"]
-    up, _ = bench.rectifier_run(rail, vg + STEP_VG, pin, nodes)
-    down, _ = bench.rectifier_run(rail, max(vg - STEP_VG, 0.0), pin, nodes)
+    up, _, _ = bench.rectifier_run(rail, vg + STEP_VG, pin, nodes)
+    down, _, _ = bench.rectifier_run(rail, max(vg - STEP_VG, 0.0), pin, nodes)
     plant = (up - down) / (vg + STEP_VG - max(vg - STEP_VG, 0.0))
-    high, _ = bench.rectifier_run(rail + STEP_RAIL, vg, pin, nodes)
-    low, _ = bench.rectifier_run(rail - STEP_RAIL, vg, pin, nodes)
+    high, _, _ = bench.rectifier_run(rail + STEP_RAIL, vg, pin, nodes)
+    low, _, _ = bench.rectifier_run(rail - STEP_RAIL, vg, pin, nodes)
     slope = (high - low) / (2 * STEP_RAIL)
     if plant >= 0 or slope >= 0:
         raise MeasureFailure(f"front end slopes have the wrong sign: {plant:.3g} uA/V, {slope:.3g} uA/V")

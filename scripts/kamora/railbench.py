@@ -31,6 +31,7 @@ LOOP_TAKEBACK = 0.5
 VG_GRID       = (0.0, 0.25, 0.4, 0.5, 0.6, 0.7)
 REFINE        = 4
 CAP_SCALE     = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+RF_NODES      = ("rfp", "rfn")
 CONTROL_NETS  = ("vg_reg", "vg_ov", "vfb", "vref", "nbias", "ref_ok")
 CONTROL_CELLS = {"xamp": "error_amp", "xref": "reference", "xclamp": "startup_clamp", "xdiv": "trim_divider"}
 # Miller capacitor of the error amplifier, plate to plate
@@ -38,6 +39,8 @@ MILLER        = ("xamp.out1", "xamp.zero")
 STORE_CAPS    = [f"xcstore{index}" for index in range(1, 7)]
 INTEGRATOR_HZ = 1e3         # well below the amplifier zero, above its dominant pole
 # latch state of the start-up clamp once the hold is released, for DC runs
+ACTIVE_MARGIN = 0.002       # V each side of the output's rising edge
+EDGE_SHARE    = 0.1
 RELEASED      = {"xclamp.hold": 0.0, "xclamp.released": 0.8}
 
 
@@ -79,7 +82,7 @@ class Bench:
     # -------------------------------------------------------------------------
     # Control chain DC sweep
     # -------------------------------------------------------------------------
-    def control_sweep(self, code, start, stop, step, temp=None, name="control"):
+    def control_sweep(self, code, start, stop, step, temp=None, name="control", gate_ua=0.0):
         bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
         trims = "\n".join(f"etrim{4 - index} t{4 - index} 0 vrail 0 {bit}" for index, bit in enumerate(bits))
         nodes = self.control_nodes()
@@ -90,6 +93,7 @@ xref   vrail 0 vref nbias ref_ok reference
 xclamp vrail 0 ref_ok vg_reg vg_ov startup_clamp
 xdiv   vrail 0 t4 t3 t2 t1 t0 vfb trim_divider
 xshunt 0 0 vg_reg vg_ov 0 shunt_array
+igate  vg_reg 0 {gate_ua:.6g}u
 vrail  vrail 0 {stop}
 {trims}
 {'.nodeset ' + nodeset if nodeset else ''}
@@ -115,11 +119,18 @@ wrdata {name}.txt i(vrail) {' '.join(f'v({node})' for node in nodes)}
     # Rectifier block run: front end with the rail and shunt gates held
     # -------------------------------------------------------------------------
     def rectifier_run(self, rail, vg_reg, pin_dbm, start=None, vg_ov=0.0, cycles=BLOCK_CYCLES):
+        """(rectifier output uA, end state, DC current into the VG_REG port uA).
+
+        The end state holds each pump node at the last time point, then the
+        average of each RF input over the read window. The carrier lifts the
+        RF inputs' common mode by about 0.1 V, which a start from the DC
+        operating point would couple into the shunt gates."""
         pumps = self.pump_nodes()
         ic = ""
         if start:
-            ic = ".ic " + " ".join(f"v(xfront.{node})={value:.6f}" for node, value in zip(pumps, start))
+            ic = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in self.front_presets("xfront.", start).items())
         stop = cycles * PERIOD
+        probes = ["i(vrail)", "i(vg)"] + [f"v(xfront.{node})" for node in pumps] + [f"v({node})" for node in RF_NODES]
         body = f"""
 xfront rfp rfn vrail 0 vg vgov kamora_front
 xsrc   rfp rfn env dipole pin_dbm={pin_dbm}
@@ -128,21 +139,34 @@ vrail  vrail 0 {rail:.6f}
 vg     vg 0 {vg_reg:.6f}
 vgov   vgov 0 {vg_ov:.6f}
 {ic}
-.save i(vrail) {' '.join(f'v(xfront.{node})' for node in pumps)}
+.save {' '.join(probes)}
 .control
 set wr_singlescale
 set wr_vecnames
 tran {PERIOD / POINTS:.4e} {stop:.6e} 0 {PERIOD / POINTS:.4e}
-wrdata rect.txt i(vrail) {' '.join(f'v(xfront.{node})' for node in pumps)}
+wrdata rect.txt {' '.join(probes)}
 .endc
 """
         self.simulate(f"rectifier block at {rail:.3f} V, VG_REG {vg_reg:.3f} V", body, "rectifier")
         table = spicerun.read_table(self.folder / "rect.txt")
         time = table["time"]
         stop = time[-1]
-        iout = measure.average(time, table["i(vrail)"], stop - BLOCK_READ * PERIOD, stop) * 1e6
+        start_read = stop - BLOCK_READ * PERIOD
+        iout = measure.average(time, table["i(vrail)"], start_read, stop) * 1e6
+        gate = -measure.average(time, table["i(vg)"], start_read, stop) * 1e6
         end = [table[f"v(xfront.{node})"][-1] for node in pumps]
-        return iout, end
+        end += [measure.average(time, table[f"v({node})"], start_read, stop) for node in RF_NODES]
+        return iout, end, gate
+
+    def front_presets(self, prefix, values):
+        """.ic node names for an end state of rectifier_run; the RF inputs
+        are top-level nets in every deck."""
+        pumps = self.pump_nodes()
+        if len(values) != len(pumps) + len(RF_NODES):
+            raise MeasureFailure(f"a front-end state needs {len(pumps) + len(RF_NODES)} values, not {len(values)}")
+        found = {f"{prefix}{node}": value for node, value in zip(pumps, values)}
+        found |= dict(zip(RF_NODES, values[len(pumps):]))
+        return found
 
     # -------------------------------------------------------------------------
     # Settled state from the static model
@@ -152,23 +176,32 @@ wrdata rect.txt i(vrail) {' '.join(f'v(xfront.{node})' for node in pumps)}
         low, high = control.active_range()
         control = self.control_sweep(code, low, high, (high - low) / 200, temp, "controlfine")
         grid_rail = control.rail_for_output(control.mid())
-        rows, start = [], None
+        rows, gates, start = [], {}, None
         for vg in VG_GRID:
-            iout, start = self.rectifier_run(grid_rail, vg, pin_dbm, start)
+            iout, start, gates[vg] = self.rectifier_run(grid_rail, vg, pin_dbm, start)
             rows.append((grid_rail, vg, iout, start))
         # second rail with the shunts off, for the rail's own slope
-        iout, other = self.rectifier_run(grid_rail - 0.05, 0.0, pin_dbm, rows[0][3])
+        iout, other, _ = self.rectifier_run(grid_rail - 0.05, 0.0, pin_dbm, rows[0][3])
         rows.append((grid_rail - 0.05, 0.0, iout, other))
         state = self.solve(control, rows, iload_ua)
         for _ in range(REFINE):
             if state["status"] != "regulating":
                 break
-            iout, nodes = self.rectifier_run(grid_rail, state["vg_reg_v"], pin_dbm, state["nodes"])
+            iout, nodes, gates[state["vg_reg_v"]] = self.rectifier_run(grid_rail, state["vg_reg_v"], pin_dbm,
+                                                                        state["nodes"])
             rows.append((grid_rail, state["vg_reg_v"], iout, nodes))
             hit = abs(iout - state["rectifier_ua"]) <= 0.02 * state["rectifier_ua"] + 0.05
             state = self.solve(control, rows, iload_ua)
             if hit:
                 break
+        if state["status"] == "regulating":
+            # The carrier drives a DC current into the shunt gates, which the
+            # amplifier's output stage supplies. Without it in the table the
+            # preset output stage is out of balance by that current.
+            gate = gates[min(gates, key=lambda vg: abs(vg - state["vg_reg_v"]))]
+            control = self.control_sweep(code, low, high, (high - low) / 200, temp, "controlgate", gate_ua=gate)
+            state = self.solve(control, rows, iload_ua)
+            state["gate_ua"] = gate
         state["control"] = control
         state["rows"] = rows
         return state
@@ -187,13 +220,14 @@ wrdata rect.txt i(vrail) {' '.join(f'v(xfront.{node})' for node in pumps)}
     # Whole circuit
     # -------------------------------------------------------------------------
     def whole_run(self, code, pin_dbm, iload_ua, rail, vg_reg, control, pumps, name, cycles=WHOLE_CYCLES,
-                  hold_rail=None, extra_ic=None, uic=False, control_at=None, saved_extra=(), points=POINTS,
+                  hold_rail=None, extra_ic=None, uic=False, saved_extra=(), points=POINTS,
                   load=None, envelope=None):
         trims = " ".join("vrail" if (code >> bit) & 1 else "0" for bit in range(4, -1, -1))
         ic = {}
         if control is not None:
-            ic |= {f"xdut.{node}": value for node, value in control.nodes_at(control_at or rail).items()}
-        ic |= {f"xdut.xfront.{node}": value for node, value in zip(self.pump_nodes(), pumps or [])}
+            ic |= {f"xdut.{node}": value for node, value in control.nodes_for_output(vg_reg).items()}
+        if pumps:
+            ic |= self.front_presets("xdut.xfront.", pumps)
         ic |= extra_ic or {}
         if rail is not None:
             ic["vrail"] = rail
@@ -273,7 +307,7 @@ print integ
                 state = self.solve(control, rows, iload_ua + correction)
             rail, vg = state["rail_v"], state["vg_reg_v"]
             table = self.whole_run(code, pin_dbm, iload_ua, rail + offset, vg, control, state["nodes"],
-                                   f"whole{attempt}", control_at=rail)
+                                   f"whole{attempt}")
             figures = settle_figures(table, self.store_pf, integrator)
             for key in ("net_ua", "drift_mv", "rail_error_mv", "ripple_mv"):
                 print(f"{key} = {figures[key]:.4f}")
@@ -291,7 +325,8 @@ print integ
                 secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
                 if secant < 0:
                     step = -tried[-1][1] / secant
-            correction += step
+            # the static model has no table below zero load
+            correction = max(correction + step, -iload_ua)
             if abs(figures["net_ua"]) <= 2 * NET_LIMIT_UA:
                 offset = max(min(offset + 0.4 * figures["rail_error_mv"] * 1e-3, 0.03), -0.03)
         return None, RESTARTS
@@ -322,20 +357,52 @@ class ControlTable:
         return 0.5 * (min(self.vout) + max(self.vout))
 
     def active_range(self):
-        """Rails over which the output swings from 5% to 95% of its range, widened a little."""
-        low_level = min(self.vout) + 0.05 * (max(self.vout) - min(self.vout))
-        high_level = min(self.vout) + 0.95 * (max(self.vout) - min(self.vout))
-        low = measure.crossing(self.rail, self.vout, low_level)
-        high = measure.crossing(self.rail, self.vout, high_level)
+        """Rails over which the output swings from 5% to 95% of its range on
+        its rising edge, widened by ACTIVE_MARGIN. The output follows the rail
+        once it saturates, so the edge is searched outward from the mid
+        crossing and ends where the slope falls below EDGE_SHARE of the
+        slope at the crossing."""
         if max(self.vout) - min(self.vout) < 0.2:
             raise MeasureFailure("the amplifier output never swings over the rail sweep")
-        return low - 0.004, high + 0.004
+        mid = self.mid()
+        rising = [index for index in range(len(self.vout) - 1) if self.vout[index] < mid <= self.vout[index + 1]]
+        if not rising:
+            raise MeasureFailure("the amplifier output never rises through its mid level")
+        low_level = min(self.vout) + 0.05 * (max(self.vout) - min(self.vout))
+        high_level = min(self.vout) + 0.95 * (max(self.vout) - min(self.vout))
+        low, high = rising[0], rising[0] + 1
+        steep = EDGE_SHARE * self.slope(low)
+        while low > 0 and self.vout[low] > low_level and self.slope(low - 1) > steep:
+            low -= 1
+        while high < len(self.vout) - 1 and self.vout[high] < high_level and self.slope(high) > steep:
+            high += 1
+        return self.rail[low] - ACTIVE_MARGIN, self.rail[high] + ACTIVE_MARGIN
+
+    def slope(self, index):
+        """Output per volt of rail between sweep points index and index + 1."""
+        return (self.vout[index + 1] - self.vout[index]) / (self.rail[index + 1] - self.rail[index])
 
     def covers_output(self, vout):
         return min(self.vout) < vout < max(self.vout)
 
     def rail_for_output(self, vout):
         return measure.crossing(self.rail, self.vout, vout)
+
+    def nodes_for_output(self, vout):
+        """Every node where the output passes vout, so the presets agree with
+        the preset VG_REG whatever rail a restart starts from."""
+        kept, last = [], -1.0
+        for index, value in enumerate(self.vout):
+            if value > last + 1e-9:
+                kept.append(index)
+                last = value
+        outputs = [self.vout[index] for index in kept]
+        if not outputs[0] <= vout <= outputs[-1]:
+            raise MeasureFailure(f"output {vout:.4f} V is outside the swept range")
+        found = {node: measure.interpolate(outputs, [column[index] for index in kept], vout)
+                 for node, column in self.columns.items()}
+        found["vg_reg"] = vout
+        return found
 
     def nodes_at(self, rail):
         return {node: measure.interpolate(self.rail, column, rail) for node, column in self.columns.items()}
@@ -453,7 +520,7 @@ def bench_sensitivity(bench, rail=0.76):
     code = trim_search(bench)
     print(f"trim_code = {code}")
     pin = condition("pin_dbm")
-    _, pumps = bench.rectifier_run(rail, 0.0, pin, cycles=BLOCK_CYCLES)
+    _, pumps, _ = bench.rectifier_run(rail, 0.0, pin, cycles=BLOCK_CYCLES)
     table = bench.whole_run(code, pin, 0.0, None, None, None, pumps, "whole", hold_rail=rail)
     time = table["time"]
     stop = time[-1]

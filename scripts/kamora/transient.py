@@ -161,7 +161,7 @@ def step_case(folder, name):
         envelope = f"pwl(0 1 {STEP_BEFORE:.4e} 1 {STEP_BEFORE + ENVELOPE_EDGE:.4e} {envelope_end:.6f})"
     cycles = int((STEP_BEFORE + STEP_AFTER) / PERIOD)
     table = bench.whole_run(16, pin, load, rail, vg, state["control"], state["nodes"], "step", cycles=cycles,
-                            control_at=rail, saved_extra=WATCHED, points=START_POINTS, load=source,
+                            saved_extra=WATCHED, points=START_POINTS, load=source,
                             envelope=envelope)
     times, values = table["time"], table["v(vrail)"]
     final, settle = settle_after(times, values, STEP_BEFORE)
