@@ -1,25 +1,23 @@
-* amp_block: error amplifier gain, bandwidth, offset, swing and current
+* amp_block: error amplifier gain, bandwidth, slew, offset and current
 *==============================================================================
-* amp_block.sp  error amplifier open-loop figures with 2 pF load
+* amp_block.sp  error amplifier with its reference and shunt load
 *==============================================================================
 
-.param vrefin = 0.36
-.param vtarget = 0.4
+.param vbalance = 0.4
+.param vstep    = 0.15
 
 *------------------------------------------------------------------------------
-* Rails, bias and inputs
+* Rails, reference and input
 *------------------------------------------------------------------------------
 * Separate rail sources keep amp_ua free of the reference's own current.
 VRAILREF  RAILREF  0  dc {vdd}
 VRAILAMP  RAILAMP  0  dc {vdd}
-VREFIN    VREFIN   0  dc {vrefin}
-VFB       VFB      0  dc {vrefin} ac 1
+VFB       VFB      VFBSTEP  dc 0.35 ac 1
+VSTEP     VFBSTEP  0        dc 0 pulse(0 {vstep} 1u 1n 1n 5u 10u)
 
-XREF      RAILREF 0 VREFOUT NBIAS REF_OK          reference
-XAMP      VFB VREFIN VOUT NBIAS RAILAMP 0         error_amp
-
-* shunt gate load, and the reference's own loads
-CLOAD     VOUT     0  2p
+XREF      RAILREF 0 VREF NBIAS REF_OK         reference
+XAMP      VFB VREF VOUT NBIAS RAILAMP 0       error_amp
+XSHUNT    0 0 VOUT 0 0                        shunt_array
 CFLAG     REF_OK   0  5f
 
 *------------------------------------------------------------------------------
@@ -27,11 +25,11 @@ CFLAG     REF_OK   0  5f
 *------------------------------------------------------------------------------
 * Same geometry as RNULL and CMILLER, read at the corner.
 VRTEST    RTEST    0  dc 1
-XRTEST    RTEST 0 0   rhigh    w=0.5e-6 l=160u m=1 b=0
+XRTEST    RTEST 0 0   rhigh    w=0.5e-6 l=120u m=1 b=0
 VCTEST    CTEST    0  dc 0 ac 1
-XCTEST    CTEST 0     cap_cmim w=75u l=75u m=1
+XCTEST    CTEST 0     cap_cmim w=48u l=48u m=1
 
-* The operating point can land in the reference's off state; these guide it
+* The operating point can land in the reference's off state. These guide it
 * to the running one without forcing it.
 .nodeset v(nbias)=0.2 v(xref.pg)=0.5 v(xref.detect)=0 v(ref_ok)={vdd}
 
@@ -39,27 +37,57 @@ XCTEST    CTEST 0     cap_cmim w=75u l=75u m=1
 set num_threads=1
 
 *------------------------------------------------------------------------------
-* Offset: input difference that puts VOUT at 0.4 V
+* Balance: VFB that puts VOUT at 0.40 V
 *------------------------------------------------------------------------------
-dc VFB 0.30 0.42 0.0002
+* A second, fine sweep is needed because one coarse step moves VOUT by more
+* than its whole range.
+dc VFB 0.25 0.45 0.0005
+meas dc coarse_balance when v(vout)=0.4 rise=1
+meas dc vref_v find v(vref) at=0.35
+set vref_text = "$&vref_v"
+let fine_low = coarse_balance - 0.002
+let fine_high = coarse_balance + 0.002
+dc VFB $&fine_low $&fine_high 2e-6
 meas dc vfb_balance when v(vout)=0.4 rise=1
-let offset_mv = (vfb_balance - 0.36) * 1000
+let vref_v = $vref_text
+let offset_mv = (vfb_balance - vref_v) * 1000
+echo "vref_v = $&vref_v"
 echo "offset_mv = $&offset_mv"
-set vfb_balance = "$&vfb_balance"
+alter VFB dc = $&vfb_balance
 
 *------------------------------------------------------------------------------
-* Idle current from a transient at the balance point
+* Input pair headroom at the balance
 *------------------------------------------------------------------------------
-alter VFB dc = $vfb_balance
-tran 20n 20u
-meas tran amp_current avg i(vrailamp) from=15u to=20u
-meas tran nbias_v avg v(nbias) from=15u to=20u
-meas tran rtest_i avg i(vrtest) from=15u to=20u
-let rz = 1 / abs(rtest_i)
-set rz_ohm = "$&rz"
+op
+let margin_plus = @n.xamp.xmninplus.nsg13_lv_nmos[vds] - @n.xamp.xmninplus.nsg13_lv_nmos[vdss]
+let margin_minus = @n.xamp.xmninminus.nsg13_lv_nmos[vds] - @n.xamp.xmninminus.nsg13_lv_nmos[vdss]
+let pair_sat_margin_mv = 1000 * min(vecmin(margin_plus), vecmin(margin_minus))
+echo "pair_sat_margin_mv = $&pair_sat_margin_mv"
+
+*------------------------------------------------------------------------------
+* Idle current and slew from the balance
+*------------------------------------------------------------------------------
+* VFB steps 150 mV each way from the balance. The slew is read over the
+* middle 80 mV of a 100 mV move of VOUT, about the 94 mV of a 10 dB input
+* step, and includes the step across RNULL.
+tran 2n 4u
+meas tran amp_current avg i(vrailamp) from=0.5u to=1u
+meas tran rtest_i avg i(vrtest) from=0.5u to=1u
+meas tran up_start when v(vout)=0.41 rise=1
+meas tran up_end when v(vout)=0.49 rise=1
 let amp_ua = -amp_current * 1e6
+let rz_ohm = 1 / abs(rtest_i)
+let slew_up_mv_us = 80e-3 / (up_end - up_start) / 1e3
 echo "amp_ua = $&amp_ua"
-echo "nbias_v = $&nbias_v"
+echo "slew_up_mv_us = $&slew_up_mv_us"
+set rz_ohm = "$&rz_ohm"
+
+alter @vstep[pulse] = [ 0 -0.15 1u 1n 1n 5u 10u ]
+tran 2n 4u
+meas tran down_start when v(vout)=0.39 fall=1
+meas tran down_end when v(vout)=0.31 fall=1
+let slew_down_mv_us = 80e-3 / (down_end - down_start) / 1e3
+echo "slew_down_mv_us = $&slew_down_mv_us"
 
 *------------------------------------------------------------------------------
 * Open-loop response
@@ -67,32 +95,35 @@ echo "nbias_v = $&nbias_v"
 ac dec 40 1 100meg
 let gain = vdb(vout)
 meas ac gain_db find gain at=1
-meas ac ugf when gain=0 fall=1
-let ugf_khz = ugf / 1e3
-meas ac mid_db find gain at=200e3
-let mid_gain = 10 ^ (mid_db / 20)
-let target = mid_db - 3
-meas ac pole2 when gain=target fall=last
-let out_pole_khz = pole2 / 1e3
+meas ac gain_10k find gain at=10e3
 let cap_current = mag(i(vctest))
 meas ac cap_i find cap_current at=1e6
 let cc = cap_i / (2 * pi * 1e6)
 let rz = $rz_ohm
-let zero_khz = 1 / (2 * pi * rz * cc) / 1e3
+let zero_hz = 1 / (2 * pi * rz * cc)
+
+* The integrator's unity-gain frequency, read at 10 kHz, well between the
+* dominant pole and the zero.
+let ugf_hz = 10e3 * 10 ^ (gain_10k / 20)
+let dominant_hz = ugf_hz / 10 ^ (gain_db / 20)
+
+* What is left after the dominant pole and the zero are divided out is the
+* output stage: its pole is where that remainder reaches -45 degrees.
+let model = 10 ^ (gain_db / 20) * (1 + j(frequency / zero_hz)) / (1 + j(frequency / dominant_hz))
+let remainder = cph(v(vout) / model) * 180 / pi
+meas ac out_pole when remainder=-45 fall=1
+
+let ugf_khz = ugf_hz / 1e3
+let zero_khz = zero_hz / 1e3
+let out_pole_khz = out_pole / 1e3
 let rz_mohm = rz / 1e6
 let cc_pf = cc * 1e12
-let gm1_us = mid_gain / rz * 1e6
-
-
 echo "gain_db = $&gain_db"
 echo "ugf_khz = $&ugf_khz"
-echo "mid_gain = $&mid_gain"
+echo "zero_khz = $&zero_khz"
 echo "out_pole_khz = $&out_pole_khz"
 echo "rz_mohm = $&rz_mohm"
 echo "cc_pf = $&cc_pf"
-echo "zero_khz = $&zero_khz"
-echo "gm1_us = $&gm1_us"
-
 .endc
 
 .end

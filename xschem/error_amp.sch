@@ -6,126 +6,43 @@ S {}
 E {}
 T {============================================================
 error_amp.sch  two-stage Miller error amplifier, nulling resistor
-============================================================} -200 -900 0 0 0.4 0.4 {}
-C {ipin.sym} -160 -760 0 0 {name=p_VFB lab=VFB}
-C {ipin.sym} -160 -730 0 0 {name=p_VREF lab=VREF}
-C {opin.sym} -160 -700 0 0 {name=p_VOUT lab=VOUT}
-C {ipin.sym} -160 -670 0 0 {name=p_NBIAS lab=NBIAS}
-C {iopin.sym} -160 -640 0 0 {name=p_VRAIL lab=VRAIL}
-C {iopin.sym} -160 -610 0 0 {name=p_VSS lab=VSS}
+============================================================} -200 -1100 0 0 0.4 0.4 {}
+C {ipin.sym} -160 -960 0 0 {name=p_VFB lab=VFB}
+C {ipin.sym} -160 -930 0 0 {name=p_VREF lab=VREF}
+C {opin.sym} -160 -900 0 0 {name=p_VOUT lab=VOUT}
+C {ipin.sym} -160 -870 0 0 {name=p_NBIAS lab=NBIAS}
+C {iopin.sym} -160 -840 0 0 {name=p_VRAIL lab=VRAIL}
+C {iopin.sym} -160 -810 0 0 {name=p_VSS lab=VSS}
 T {------------------------------------------------------------
-Input stage
-------------------------------------------------------------} 0 -820 0 0 0.3 0.3 {}
+Input pair
+------------------------------------------------------------} 0 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -560 0 0 {name=MNINPLUS
-l=4u
+l=2u
 w=8u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 60 -590 0 1 {name=l1 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 60 -590 0 1 {name=l1 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 20 -560 0 0 {name=l2 sig_type=std_logic lab=VFB}
-C {lab_pin.sym} 60 -530 0 1 {name=l3 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 60 -530 0 1 {name=l3 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 60 -560 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {NMOS pair: VREF sits near one NMOS VGS above VSS at every corner,
-which leaves the tail about 0.1 V in weak inversion. 4 um length for gain} 100 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -560 0 0 {name=MNINMINUS
-l=4u
+l=2u
 w=8u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -590 0 1 {name=l5 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 320 -590 0 1 {name=l5 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 280 -560 0 0 {name=l6 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 320 -530 0 1 {name=l7 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 320 -530 0 1 {name=l7 sig_type=std_logic lab=SM}
 C {lab_pin.sym} 320 -560 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -700 0 0 {name=MPLOADOUT
-l=2u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 60 -730 0 1 {name=l9 sig_type=std_logic lab=VRAIL}
-C {lab_pin.sym} 20 -700 0 0 {name=l10 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 60 -670 0 1 {name=l11 sig_type=std_logic lab=OUT1}
-C {lab_pin.sym} 60 -700 0 1 {name=l12 sig_type=std_logic lab=VRAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -700 0 0 {name=MPLOADDIODE
-l=2u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 -730 0 1 {name=l13 sig_type=std_logic lab=VRAIL}
-C {lab_pin.sym} 280 -700 0 0 {name=l14 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 320 -670 0 1 {name=l15 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 320 -700 0 1 {name=l16 sig_type=std_logic lab=VRAIL}
-T {wide load keeps VSG near 0.4 V at ss_cold for the 0.60 V rail} 360 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -420 0 0 {name=MNTAIL
-l=8u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 60 -450 0 1 {name=l17 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 20 -420 0 0 {name=l18 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 60 -390 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 60 -420 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {half an NBIAS unit (8 um long): the low gm1 keeps the loop
-crossover under 0.5 MHz where the shunt plant is steepest} 100 -440 0 0 0.2 0.2 {}
-T {------------------------------------------------------------
-Output stage
-------------------------------------------------------------} 700 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -700 0 0 {name=MPSRC
-l=2u
-w=20u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 760 -730 0 1 {name=l21 sig_type=std_logic lab=VRAIL}
-C {lab_pin.sym} 720 -700 0 0 {name=l22 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 760 -670 0 1 {name=l23 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 760 -700 0 1 {name=l24 sig_type=std_logic lab=VRAIL}
-T {5x MPBIAS, about 0.46 uA} 800 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -560 0 0 {name=MNOUT
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 760 -590 0 1 {name=l25 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 720 -560 0 0 {name=l26 sig_type=std_logic lab=OUT1}
-C {lab_pin.sym} 760 -530 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 -560 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {NMOS output: the Miller loop holds OUT1 against VSS, so VOUT
-does not follow the rail. A PMOS output tracked the rail 1:1
-and set the regulation loop's crossover by itself. Minimum length
-for the highest threshold: OUT1 cannot fall below about 0.27 V} 800 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -700 0 0 {name=MPBIAS
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 -730 0 1 {name=l40 sig_type=std_logic lab=VRAIL}
-C {lab_pin.sym} 1020 -700 0 0 {name=l41 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1060 -670 0 1 {name=l42 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1060 -700 0 1 {name=l43 sig_type=std_logic lab=VRAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -560 0 0 {name=MNPBIAS
+T {8u/2u: weak inversion at 0.1 uA each, room for a
+common-centroid layout} 100 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -400 0 0 {name=MNTAIL
 l=4u
 w=1u
 ng=2
@@ -133,46 +50,277 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -590 0 1 {name=l44 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1020 -560 0 0 {name=l45 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 1060 -530 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 -560 0 1 {name=l47 sig_type=std_logic lab=VSS}
-T {2 NBIAS units} 1080 -580 0 0 0.2 0.2 {}
-T {------------------------------------------------------------
-Compensation
-------------------------------------------------------------} 1300 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1340 -700 0 0 {name=CMILLER
-model=cap_cmim
-w=75u
-l=75u
+C {lab_pin.sym} 60 -430 0 1 {name=l9 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 20 -400 0 0 {name=l10 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 60 -370 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 60 -400 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MNTAILB
+l=4u
+w=1u
+ng=2
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 1340 -730 0 1 {name=l29 sig_type=std_logic lab=OUT1}
-C {lab_pin.sym} 1340 -670 0 1 {name=l30 sig_type=std_logic lab=ZERO}
-T {about 8.4 pF: with RNULL the zero is about 36 kHz at tt} 1380 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1340 -560 0 0 {name=RNULL
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -430 0 1 {name=l13 sig_type=std_logic lab=SM}
+C {lab_pin.sym} 280 -400 0 0 {name=l14 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 320 -370 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 -400 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {two NBIAS units per side} 100 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 560 -480 0 0 {name=RDEG
 w=0.5e-6
-l=160u
+l=260u
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1340 -590 0 1 {name=l31 sig_type=std_logic lab=ZERO}
-C {lab_pin.sym} 1340 -530 0 1 {name=l32 sig_type=std_logic lab=VOUT}
-T {about 0.52 Mohm at tt} 1380 -580 0 0 0.2 0.2 {}
-T {RNULL sets the mid-band gain gm1 x Rz; with the tail biased from rppd, gm1 x Rz
-follows rhigh over corners. CMILLER puts the zero below the slowest rail pole.} 1340 -480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 560 -510 0 1 {name=l17 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 560 -450 0 1 {name=l18 sig_type=std_logic lab=SM}
+T {about 0.84 Mohm between the split tails. Gain above the zero\nis then about 2 RNULL / RDEG, which holds over corners} 600 -500 0 0 0.2 0.2 {}
+T {------------------------------------------------------------
+Diode loads and mirrors
+------------------------------------------------------------} 900 -1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -860 0 0 {name=MPDIODEPT
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 960 -890 0 1 {name=l19 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 920 -860 0 0 {name=l20 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 960 -830 0 1 {name=l21 sig_type=std_logic lab=DPX}
+C {lab_pin.sym} 960 -860 0 1 {name=l22 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -760 0 0 {name=MPDIODEPB
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 960 -790 0 1 {name=l23 sig_type=std_logic lab=DPX}
+C {lab_pin.sym} 920 -760 0 0 {name=l24 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 960 -730 0 1 {name=l25 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 960 -760 0 1 {name=l26 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -860 0 0 {name=MPDIODEMT
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -890 0 1 {name=l27 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 1180 -860 0 0 {name=l28 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 1220 -830 0 1 {name=l29 sig_type=std_logic lab=DMX}
+C {lab_pin.sym} 1220 -860 0 1 {name=l30 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -760 0 0 {name=MPDIODEMB
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -790 0 1 {name=l31 sig_type=std_logic lab=DMX}
+C {lab_pin.sym} 1180 -760 0 0 {name=l32 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 1220 -730 0 1 {name=l33 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 1220 -760 0 1 {name=l34 sig_type=std_logic lab=VRAIL}
+T {small self-cascode diodes on both drains: equal VDS on the pair,
+which stays saturated at 0.76 V, and the mirror poles stay high} 940 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -860 0 0 {name=MPMIRPT
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -890 0 1 {name=l35 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 1480 -860 0 0 {name=l36 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 1520 -830 0 1 {name=l37 sig_type=std_logic lab=MPX}
+C {lab_pin.sym} 1520 -860 0 1 {name=l38 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -760 0 0 {name=MPMIRPB
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -790 0 1 {name=l39 sig_type=std_logic lab=MPX}
+C {lab_pin.sym} 1480 -760 0 0 {name=l40 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 1520 -730 0 1 {name=l41 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1520 -760 0 1 {name=l42 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -860 0 0 {name=MPMIRMT
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 -890 0 1 {name=l43 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 1740 -860 0 0 {name=l44 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 1780 -830 0 1 {name=l45 sig_type=std_logic lab=MMX}
+C {lab_pin.sym} 1780 -860 0 1 {name=l46 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -760 0 0 {name=MPMIRMB
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 -790 0 1 {name=l47 sig_type=std_logic lab=MMX}
+C {lab_pin.sym} 1740 -760 0 0 {name=l48 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 1780 -730 0 1 {name=l49 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 1780 -760 0 1 {name=l50 sig_type=std_logic lab=VRAIL}
+T {2:1 mirrors: the first stage sinks or sources twice the tail} 1500 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -460 0 0 {name=MNDIODET
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -490 0 1 {name=l51 sig_type=std_logic lab=XX}
+C {lab_pin.sym} 1480 -460 0 0 {name=l52 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1520 -430 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 -460 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -560 0 0 {name=MNDIODEB
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -590 0 1 {name=l55 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1480 -560 0 0 {name=l56 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1520 -530 0 1 {name=l57 sig_type=std_logic lab=XX}
+C {lab_pin.sym} 1520 -560 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -460 0 0 {name=MNMIRT
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 -490 0 1 {name=l59 sig_type=std_logic lab=MX}
+C {lab_pin.sym} 1740 -460 0 0 {name=l60 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1780 -430 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 -460 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -560 0 0 {name=MNMIRB
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 -590 0 1 {name=l63 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 1740 -560 0 0 {name=l64 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1780 -530 0 1 {name=l65 sig_type=std_logic lab=MX}
+C {lab_pin.sym} 1780 -560 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {self-cascode mirror, upper device 16 times the lower: sets the
+gain at OUT1 with about 0.1 V of headroom} 1500 -380 0 0 0.2 0.2 {}
+T {------------------------------------------------------------
+Output stage
+------------------------------------------------------------} 2200 -1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -760 0 0 {name=MPSRC
+l=4u
+w=40u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2260 -790 0 1 {name=l67 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 2220 -760 0 0 {name=l68 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 2260 -730 0 1 {name=l69 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2260 -760 0 1 {name=l70 sig_type=std_logic lab=VRAIL}
+T {20 MPBIAS units, about 1 uA at tt} 2300 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -560 0 0 {name=MNOUT
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2260 -590 0 1 {name=l71 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2220 -560 0 0 {name=l72 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 2260 -530 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2260 -560 0 1 {name=l74 sig_type=std_logic lab=VSS}
+T {NMOS output, so VOUT does not follow the rail. 2u/2u holds OUT1 high
+enough at ff_hot for the mirror above it; 4u/1u gave 52 dB there} 2300 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -760 0 0 {name=MPBIAS
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2560 -790 0 1 {name=l75 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 2520 -760 0 0 {name=l76 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 2560 -730 0 1 {name=l77 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 2560 -760 0 1 {name=l78 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -560 0 0 {name=MNPBIAS
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2560 -590 0 1 {name=l79 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 2520 -560 0 0 {name=l80 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 2560 -530 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2560 -560 0 1 {name=l82 sig_type=std_logic lab=VSS}
+T {one NBIAS unit} 2580 -580 0 0 0.2 0.2 {}
+T {------------------------------------------------------------
+Compensation
+------------------------------------------------------------} 2900 -1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2940 -760 0 0 {name=CMILLER
+model=cap_cmim
+w=48u
+l=48u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2940 -790 0 1 {name=l83 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 2940 -730 0 1 {name=l84 sig_type=std_logic lab=ZERO}
+T {about 3.5 pF} 2980 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2940 -560 0 0 {name=RNULL
+w=0.5e-6
+l=120u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2940 -590 0 1 {name=l85 sig_type=std_logic lab=ZERO}
+C {lab_pin.sym} 2940 -530 0 1 {name=l86 sig_type=std_logic lab=VOUT}
+T {about 0.39 Mohm at tt, zero near 120 kHz} 2980 -580 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Wire load
-------------------------------------------------------------} 1900 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1940 -700 0 0 {name=CWOUT1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1940 -730 0 1 {name=l33 sig_type=std_logic lab=OUT1}
-C {lab_pin.sym} 1940 -670 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1940 -560 0 0 {name=CWTAIL model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1940 -590 0 1 {name=l35 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1940 -530 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1940 -420 0 0 {name=CWVOUT model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1940 -450 0 1 {name=l37 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1940 -390 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {VOUT runs to the shunt gates} 1980 -440 0 0 0.2 0.2 {}
+------------------------------------------------------------} 3500 -1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 3540 -760 0 0 {name=CWOUT1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3540 -790 0 1 {name=l87 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 3540 -730 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3540 -620 0 0 {name=CWTAIL model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3540 -650 0 1 {name=l89 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 3540 -590 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3540 -480 0 0 {name=CWTAILB model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3540 -510 0 1 {name=l91 sig_type=std_logic lab=SM}
+C {lab_pin.sym} 3540 -450 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3540 -340 0 0 {name=CWVOUT model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3540 -370 0 1 {name=l93 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 3540 -310 0 1 {name=l94 sig_type=std_logic lab=VSS}
+T {VOUT runs to the shunt array} 3580 -360 0 0 0.2 0.2 {}

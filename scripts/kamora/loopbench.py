@@ -130,7 +130,7 @@ xshunt 0 0 vg_reg vg_ov 0 shunt_array
 {caps}
 vequiv equiv 0 {rail:.7f}
 rout   equiv plant {rout:.6g}
-gplant plant 0 vg_reg vgstar {-plant * 1e-6:.6g}
+gplant plant 0 xshunt.gate vgstar {-plant * 1e-6:.6g}
 vgstar vgstar 0 {vg:.7f}
 isupply 0 plant {supply * 1e-6:.6g}
 iload  plant 0 {iload}u
