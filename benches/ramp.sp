@@ -16,22 +16,19 @@ RSOURCE   RAILSRC  VRAIL  100
 *------------------------------------------------------------------------------
 * Control blocks as in the macro
 *------------------------------------------------------------------------------
-XREF      VRAIL 0 VREF NBIAS REF_OK              reference
-XAMP      VFB VREF VOUT NBIAS VRAIL 0            error_amp
-
-* shunt gate load and clamp input
-CLOAD     VOUT    0  2p
-CFLAG     REF_OK  0  5f
-
-* Stand-in for the trim divider: VFB = VREF (0.35 V at tt) with the rail at
-* 0.80 V, about 0.25 uA.
-XRUPPER   VRAIL VFB 0     rhigh  w=0.5e-6 l=561u m=1 b=0
-XRLOWER   VFB   0   0     rhigh  w=0.5e-6 l=425u m=1 b=0
+* TRIM=16: TRIM4 at the rail, the other bits at VSS.
+XREF      VRAIL 0 VREF NBIAS REF_OK                       reference
+XAMP      VFB VREF VG_REG NBIAS VRAIL 0                   error_amp
+XDIV      VRAIL 0 VRAIL 0 0 0 0 VFB                       trim_divider
+XCLAMP    VRAIL 0 REF_OK VG_REG VG_OV                     startup_clamp
+XSHUNT    0 0 VG_REG VG_OV 0                              shunt_array
 
 .control
 set num_threads=1
-save v(vref) v(vrail) v(ref_ok) v(vout) @n.xamp.xmntail.nsg13_lv_nmos[ids]
-tran 10n 40u 0 20n
+save v(vref) v(vrail) v(ref_ok) v(vg_reg) v(vg_ov) @n.xamp.xmntail.nsg13_lv_nmos[ids]
+* The clamp can trip and release on the ramp at ff_hot. A 5 ns step limit
+* carries the run through those edges, which stopped it at 20 ns.
+tran 10n 40u 0 5n
 
 *------------------------------------------------------------------------------
 * Final values over the last 5 us
@@ -46,7 +43,7 @@ echo "tail_final_ua = $&tail_final_ua"
 *------------------------------------------------------------------------------
 * Last exit from the settling bands
 *------------------------------------------------------------------------------
-* Each signal starts at zero, so each band is crossed at least once; a missing
+* Each signal starts at zero, so each band is crossed at least once. A missing
 * crossing voids the run instead of leaving an old value.
 let vref_error = abs(v(vref) / vref_final - 1)
 let tail_error = abs(tail / tail_final - 1)
@@ -60,6 +57,9 @@ echo "amp_start_us = $&amp_start_us"
 meas tran flag_rise when v(ref_ok)=0.4 rise=last
 let flag_us = flag_rise * 1e6
 echo "flag_us = $&flag_us"
+
+meas tran vg_ov_end avg v(vg_ov) from=35u to=40u
+echo "vg_ov_end_v = $&vg_ov_end"
 .endc
 
 .end
