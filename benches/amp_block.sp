@@ -25,9 +25,9 @@ CFLAG     REF_OK   0  5f
 *------------------------------------------------------------------------------
 * Same geometry as RNULL and CMILLER, read at the corner.
 VRTEST    RTEST    0  dc 1
-XRTEST    RTEST 0 0   rhigh    w=0.5e-6 l=120u m=1 b=0
+XRTEST    RTEST 0 0   rhigh    w=0.5e-6 l=112u m=1 b=0
 VCTEST    CTEST    0  dc 0 ac 1
-XCTEST    CTEST 0     cap_cmim w=48u l=48u m=1
+XCTEST    CTEST 0     cap_cmim w=56u l=56u m=1
 
 * The operating point can land in the reference's off state. These guide it
 * to the running one without forcing it.
@@ -69,7 +69,8 @@ echo "pair_sat_margin_mv = $&pair_sat_margin_mv"
 *------------------------------------------------------------------------------
 * VFB steps 150 mV each way from the balance. The slew is read over the
 * middle 80 mV of a 100 mV move of VOUT, about the 94 mV of a 10 dB input
-* step, and includes the step across RNULL.
+* step, and includes the step across RNULL. The ramp is the Miller slope
+* alone, read from 0.5 us to 1 us after the step.
 tran 2n 4u
 meas tran amp_current avg i(vrailamp) from=0.5u to=1u
 meas tran rtest_i avg i(vrtest) from=0.5u to=1u
@@ -77,17 +78,25 @@ meas tran up_start when v(vout)=0.41 rise=1
 meas tran up_end when v(vout)=0.49 rise=1
 let amp_ua = -amp_current * 1e6
 let rz_ohm = 1 / abs(rtest_i)
+meas tran up_early find v(vout) at=1.5u
+meas tran up_late find v(vout) at=2u
 let slew_up_mv_us = 80e-3 / (up_end - up_start) / 1e3
+let ramp_up_mv_us = (up_late - up_early) / 0.5e-3
 echo "amp_ua = $&amp_ua"
 echo "slew_up_mv_us = $&slew_up_mv_us"
+echo "ramp_up_mv_us = $&ramp_up_mv_us"
 set rz_ohm = "$&rz_ohm"
 
 alter @vstep[pulse] = [ 0 -0.15 1u 1n 1n 5u 10u ]
 tran 2n 4u
 meas tran down_start when v(vout)=0.39 fall=1
 meas tran down_end when v(vout)=0.31 fall=1
+meas tran down_early find v(vout) at=1.5u
+meas tran down_late find v(vout) at=2u
 let slew_down_mv_us = 80e-3 / (down_end - down_start) / 1e3
+let ramp_down_mv_us = (down_early - down_late) / 0.5e-3
 echo "slew_down_mv_us = $&slew_down_mv_us"
+echo "ramp_down_mv_us = $&ramp_down_mv_us"
 
 *------------------------------------------------------------------------------
 * Open-loop response

@@ -77,7 +77,7 @@ b=0
 m=1}
 C {lab_pin.sym} 560 -510 0 1 {name=l17 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 560 -450 0 1 {name=l18 sig_type=std_logic lab=SM}
-T {about 0.84 Mohm between the split tails. Gain above the zero\nis then about 2 RNULL / RDEG, which holds over corners} 600 -500 0 0 0.2 0.2 {}
+T {about 0.84 Mohm between the split tails. Above the zero the\ngain is then near 2 RNULL / RDEG, which holds over corners} 600 -500 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Diode loads and mirrors
 ------------------------------------------------------------} 900 -1000 0 0 0.3 0.3 {}
@@ -290,16 +290,16 @@ Compensation
 ------------------------------------------------------------} 2900 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 2940 -760 0 0 {name=CMILLER
 model=cap_cmim
-w=48u
-l=48u
+w=56u
+l=56u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2940 -790 0 1 {name=l83 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 2940 -730 0 1 {name=l84 sig_type=std_logic lab=ZERO}
-T {about 3.5 pF} 2980 -780 0 0 0.2 0.2 {}
+T {about 4.7 pF} 2980 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2940 -560 0 0 {name=RNULL
 w=0.5e-6
-l=120u
+l=112u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -307,7 +307,7 @@ b=0
 m=1}
 C {lab_pin.sym} 2940 -590 0 1 {name=l85 sig_type=std_logic lab=ZERO}
 C {lab_pin.sym} 2940 -530 0 1 {name=l86 sig_type=std_logic lab=VOUT}
-T {about 0.39 Mohm at tt, zero near 120 kHz} 2980 -580 0 0 0.2 0.2 {}
+T {about 0.36 Mohm at tt, zero near 93 kHz} 2980 -580 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Wire load
 ------------------------------------------------------------} 3500 -1000 0 0 0.3 0.3 {}
