@@ -77,7 +77,8 @@ b=0
 m=1}
 C {lab_pin.sym} 560 -510 0 1 {name=l17 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 560 -450 0 1 {name=l18 sig_type=std_logic lab=SM}
-T {about 0.84 Mohm between the split tails. Above the zero the\ngain is then near 2 RNULL / RDEG, which holds over corners} 600 -500 0 0 0.2 0.2 {}
+T {about 0.84 Mohm between the split tails. Above the zero the
+gain is then near 2 RNULL / RDEG, which holds over corners} 600 -500 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Diode loads and mirrors
 ------------------------------------------------------------} 900 -1000 0 0 0.3 0.3 {}
@@ -129,8 +130,9 @@ C {lab_pin.sym} 1220 -790 0 1 {name=l31 sig_type=std_logic lab=DMX}
 C {lab_pin.sym} 1180 -760 0 0 {name=l32 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 1220 -730 0 1 {name=l33 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 1220 -760 0 1 {name=l34 sig_type=std_logic lab=VRAIL}
-T {small self-cascode diodes on both drains: equal VDS on the pair,
-which stays saturated at 0.76 V, and the mirror poles stay high} 940 -680 0 0 0.2 0.2 {}
+T {small self-cascode diodes on both drains give the pair equal VDS, which
+keeps it saturated at 0.76 V. Larger ones lower the mirror poles and cost
+loop margin at the strongest plant} 940 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -860 0 0 {name=MPMIRPT
 l=1u
 w=1u
@@ -258,8 +260,8 @@ C {lab_pin.sym} 2260 -590 0 1 {name=l71 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 2220 -560 0 0 {name=l72 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 2260 -530 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2260 -560 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {NMOS output, so VOUT does not follow the rail. 2u/2u holds OUT1 high
-enough at ff_hot for the mirror above it; 4u/1u gave 52 dB there} 2300 -600 0 0 0.2 0.2 {}
+T {NMOS output, so VOUT does not follow the rail. 2u/2u holds OUT1 high enough
+at ff_hot for the mirror above it (4u/1u gave 52 dB there)} 2300 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -760 0 0 {name=MPBIAS
 l=4u
 w=2u
