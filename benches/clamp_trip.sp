@@ -1,24 +1,22 @@
-* clamp_trip: overvoltage trip, delay, release and bleed of startup_clamp
+* clamp_trip: overvoltage trip, delay, release, bleed and step of startup_clamp
 *==============================================================================
-* clamp_trip.sp  overvoltage trip level, delay and bleed
+* clamp_trip.sp  overvoltage trip level, delay, bleed and step
 *==============================================================================
 
 *------------------------------------------------------------------------------
-* Rail, reference flag and loads
+* Rail and neighbours
 *------------------------------------------------------------------------------
 VRAIL   VRAIL  0      dc 0.8
 VSENSE  VRAIL  VCLAMP dc 0
-BREF    REFSRC 0      v = v(vrail)
-RREF    REFSRC REF_OK 10k
 
-XCLAMP  VCLAMP 0 REF_OK VG_REG VG_OV   startup_clamp
-
-* shunt gates as the real load, amplifier output as a 200 kohm pull-up
-XSHUNT  0 0 VG_REG VG_OV 0            shunt_array
-RAMP    VRAIL  VG_REG 200k
+XREF    VRAIL  0 VREF NBIAS REF_OK              reference
+XDIV    VRAIL  0 VRAIL 0 0 0 0 VFB              trim_divider
+XAMP    VFB    VREF VG_REG NBIAS VRAIL 0        error_amp
+XCLAMP  VCLAMP 0 REF_OK VG_REG VG_OV            startup_clamp
+XSHUNT  0 0 VG_REG VG_OV 0                      shunt_array
 
 *------------------------------------------------------------------------------
-* Static levels, then the 2.5 V/us ramp
+* Static levels, 2.5 V/us ramp and 1.20 V step
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
@@ -35,14 +33,26 @@ let hysteresis_mv = (trip_v - release_v) * 1e3
 echo "bleed_ua = $&bleed_ua"
 echo "hysteresis_mv = $&hysteresis_mv"
 set trip_level = "$&trip_v"
+set release_level = "$&release_v"
 
 alter @VRAIL[pwl] = [ 0 0.8 2u 0.8 2.18u 1.25 2.36u 0.8 4u 0.8 ]
 tran 0.1n 4u
 let half = v(vg_ov) - v(vrail) / 2
 meas tran t_cross when v(vrail) = $trip_level rise = 1
 meas tran t_vgov when half = 0 rise = 1
+meas tran t_below when v(vrail) = $release_level fall = 1
+meas tran t_off when half = 0 fall = 1
 let trip_delay_ns = (t_vgov - t_cross) * 1e9
+let off_delay_ns = (t_off - t_below) * 1e9
 echo "trip_delay_ns = $&trip_delay_ns"
+echo "off_delay_ns = $&off_delay_ns"
+
+* step to 1.20 V in 1 ns from all nodes at 0 V, capacitor plates included
+alter @VRAIL[pwl] = [ 0 0 10n 0 11n 1.2 200n 1.2 ]
+tran 0.05n 200n uic
+meas tran t_on when v(vg_ov) = 1.08 rise = last
+let step_on_ns = (t_on - 10n) * 1e9
+echo "step_on_ns = $&step_on_ns"
 .endc
 
 .end

@@ -1,24 +1,25 @@
-* startup_levels: start-up hold release, re-arm, brown-out and idle current
+* startup_levels: start-up hold release, re-arm, brown-out, all-zero start and idle current
 *==============================================================================
-* startup_levels.sp  hold release, re-arm and brown-out of startup_clamp
+* startup_levels.sp  hold release, re-arm and zero start of startup_clamp
 *==============================================================================
 
 *------------------------------------------------------------------------------
-* Rail, reference flag and loads
+* Rail and neighbours, TRIM=16
 *------------------------------------------------------------------------------
 VRAIL   VRAIL  0      dc 0
 VSENSE  VRAIL  VCLAMP dc 0
-BREF    REFSRC 0      v = v(vrail)
-RREF    REFSRC REF_OK 10k
 
-XCLAMP  VCLAMP 0 REF_OK VG_REG VG_OV   startup_clamp
+XREF    VRAIL  0 VREF NBIAS REF_OK              reference
+XDIV    VRAIL  0 VRAIL 0 0 0 0 VFB              trim_divider
+XAMP    VFB    VREF VG_REG NBIAS VRAIL 0        error_amp
+XCLAMP  VCLAMP 0 REF_OK VG_REG VG_OV            startup_clamp
+XSHUNT  0 0 VG_REG VG_OV 0                      shunt_array
 
-* shunt gates as the real load, amplifier output as a 200 kohm pull-up
-XSHUNT  0 0 VG_REG VG_OV 0            shunt_array
-RAMP    VRAIL  VG_REG 200k
+* released latch for the runs that start at 0.80 V
+.nodeset v(xclamp.hold)=0 v(xclamp.released)=0.8
 
 *------------------------------------------------------------------------------
-* Slow ramp, brown-out, load-step dip and idle current
+* Slow ramp, brown-out, load-step dip, idle current and zero starts
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
@@ -26,17 +27,18 @@ set num_threads=1
 * 0 V to 0.85 V and back at 0.43 mV/us
 alter @VRAIL[pwl] = [ 0 0 2m 0.85 2.2m 0.85 4.2m 0 ]
 tran 200n 4.2m
-let held = v(vg_reg) - v(vrail) / 2
-meas tran release_v find v(vrail) when held = 0 rise = 1 td = 0.2m
-meas tran rearm_v find v(vrail) when held = 0 fall = 1 td = 2.2m
+let held = v(xclamp.hold) - v(vrail) / 2
+meas tran release_v find v(vrail) when held = 0 fall = 1 td = 0.2m
+meas tran rearm_v find v(vrail) when held = 0 rise = 1 td = 2.2m
+set release_level = "$&release_v"
 
 * 0.80 V down to 0.45 V and back within 1 us, from the released state
 alter @VRAIL[pwl] = [ 0 0.8 2u 0.8 2.5u 0.45 3u 0.8 6u 0.8 ]
 tran 1n 6u
-let held = v(vg_reg) - v(vrail) / 2
-meas tran brownout_low min held from = 2u to = 4u
+let held = v(xclamp.hold) - v(vrail) / 2
+meas tran brownout_high max held from = 2u to = 4u
 let brownout_rearmed = 0
-if brownout_low < 0
+if brownout_high > 0
   let brownout_rearmed = 1
 end
 echo "brownout_rearmed = $&brownout_rearmed"
@@ -44,10 +46,10 @@ echo "brownout_rearmed = $&brownout_rearmed"
 * load-step dip to 0.65 V
 alter @VRAIL[pwl] = [ 0 0.8 2u 0.8 4u 0.65 6u 0.65 8u 0.8 10u 0.8 ]
 tran 2n 10u
-let held = v(vg_reg) - v(vrail) / 2
-meas tran dip_low min held from = 2u to = 10u
+let held = v(xclamp.hold) - v(vrail) / 2
+meas tran dip_high max held from = 2u to = 10u
 let dip_rearmed = 0
-if dip_low < 0
+if dip_high > 0
   let dip_rearmed = 1
 end
 echo "dip_rearmed = $&dip_rearmed"
@@ -58,6 +60,32 @@ tran 10n 10u
 meas tran clamp_a avg i(vsense) from = 5u to = 10u
 let clamp_ua = clamp_a * 1e6
 echo "clamp_ua = $&clamp_ua"
+
+* 0 V to 0.85 V from every node at 0 V, at 0.1, 1 and 4 V/us
+* A gate counts as on above half the rail, and the hold is judged above a
+* 0.3 V rail, where MHOLD can sink the amplifier's output, and 10 mV below
+* the static release, so that a slow ramp is not judged on its own crossing.
+foreach slope 0p1 1 4
+  if $slope eq 0p1
+    let rise_time = 8.5e-6
+  else
+    let rise_time = 0.85 / $slope * 1e-6
+  end
+  let stop_time = rise_time + 2e-6
+  let step_time = rise_time / 2000
+  alter @VRAIL[pwl] = [ 0 0 $&rise_time 0.85 $&stop_time 0.85 ]
+  tran $&step_time $&stop_time uic
+  let ov_on = v(vg_ov) gt (v(vrail) / 2 + 0.05)
+  let held = v(xclamp.hold) gt (v(vrail) / 2)
+  let checked = (v(vrail) gt 0.3) and (v(vrail) lt ($release_level - 0.01))
+  let dropped = checked and not held
+  meas tran ov_peak max ov_on
+  meas tran drop_peak max dropped
+  let ov_flag = ov_peak
+  let hold_flag = 1 - drop_peak
+  echo "zero_start_ov_on_$slope = $&ov_flag"
+  echo "zero_start_held_$slope = $&hold_flag"
+end
 .endc
 
 .end
