@@ -23,7 +23,7 @@ set num_threads=1
 
 * 0.8 V to 1.25 V and back at 0.23 mV/us, slow against the tap time constant
 alter @VRAIL[pwl] = [ 0 0.8 20u 0.8 2.02m 1.25 4.02m 0.8 ]
-tran 200n 4.02m
+tran 200n 4.02m 0 50n
 let half = v(vg_ov) - v(vrail) / 2
 meas tran trip_v find v(vrail) when half = 0 rise = 1
 meas tran release_v find v(vrail) when half = 0 fall = 1
@@ -35,7 +35,7 @@ echo "hysteresis_mv = $&hysteresis_mv"
 set trip_level = "$&trip_v"
 set release_level = "$&release_v"
 
-alter @VRAIL[pwl] = [ 0 0.8 2u 0.8 2.18u 1.25 2.36u 0.8 4u 0.8 ]
+alter @VRAIL[pwl] = [ 0 0.8 2u 0.8 2.18u 1.25 2.44u 0.6 4u 0.6 ]
 tran 0.1n 4u
 let half = v(vg_ov) - v(vrail) / 2
 meas tran t_cross when v(vrail) = $trip_level rise = 1

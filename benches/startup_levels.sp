@@ -28,7 +28,7 @@ set num_threads=1
 alter @VRAIL[pwl] = [ 0 0 2m 0.85 2.2m 0.85 4.2m 0 ]
 tran 200n 4.2m
 let held = v(xclamp.hold) - v(vrail) / 2
-meas tran release_v find v(vrail) when held = 0 fall = 1 td = 0.2m
+meas tran release_v find v(vrail) when held = 0 fall = 1 td = 1m
 meas tran rearm_v find v(vrail) when held = 0 rise = 1 td = 2.2m
 set release_level = "$&release_v"
 
@@ -62,30 +62,49 @@ let clamp_ua = clamp_a * 1e6
 echo "clamp_ua = $&clamp_ua"
 
 * 0 V to 0.85 V from every node at 0 V, at 0.1, 1 and 4 V/us
-* A gate counts as on above half the rail, and the hold is judged above a
-* 0.3 V rail, where MHOLD can sink the amplifier's output, and 10 mV below
-* the static release, so that a slow ramp is not judged on its own crossing.
-foreach slope 0p1 1 4
-  if $slope eq 0p1
-    let rise_time = 8.5e-6
-  else
-    let rise_time = 0.85 / $slope * 1e-6
-  end
-  let stop_time = rise_time + 2e-6
-  let step_time = rise_time / 2000
-  alter @VRAIL[pwl] = [ 0 0 $&rise_time 0.85 $&stop_time 0.85 ]
-  tran $&step_time $&stop_time uic
-  let ov_on = v(vg_ov) gt (v(vrail) / 2 + 0.05)
-  let held = v(xclamp.hold) gt (v(vrail) / 2)
-  let checked = (v(vrail) gt 0.3) and (v(vrail) lt ($release_level - 0.01))
-  let dropped = checked and not held
-  meas tran ov_peak max ov_on
-  meas tran drop_peak max dropped
-  let ov_flag = ov_peak
-  let hold_flag = 1 - drop_peak
-  echo "zero_start_ov_on_$slope = $&ov_flag"
-  echo "zero_start_held_$slope = $&hold_flag"
-end
+* A gate counts as on above half the rail and above 0.1 V, as in the
+* start-up bench. The hold is judged above a 0.3 V rail, where MHOLD can sink
+* the amplifier's output, and up to 10 mV below the static release, so that
+* a slow ramp is not judged on its own crossing.
+
+alter @VRAIL[pwl] = [ 0 0 8.5u 0.85 10.5u 0.85 ]
+tran 4n 10.5u uic
+let ov_on = (v(vg_ov) gt (v(vrail) / 2)) and (v(vg_ov) gt 0.1)
+let held = v(xclamp.hold) gt (v(vrail) / 2)
+let checked = (v(vrail) gt 0.3) and (v(vrail) lt ($release_level - 0.01))
+let dropped = checked and not held
+meas tran ov_peak_slow max ov_on
+meas tran drop_peak_slow max dropped
+let zero_ov_on_slow = ov_peak_slow
+let zero_held_slow = 1 - drop_peak_slow
+echo "zero_ov_on_slow = $&zero_ov_on_slow"
+echo "zero_held_slow = $&zero_held_slow"
+
+alter @VRAIL[pwl] = [ 0 0 0.85u 0.85 2.85u 0.85 ]
+tran 1n 2.85u uic
+let ov_on = (v(vg_ov) gt (v(vrail) / 2)) and (v(vg_ov) gt 0.1)
+let held = v(xclamp.hold) gt (v(vrail) / 2)
+let checked = (v(vrail) gt 0.3) and (v(vrail) lt ($release_level - 0.01))
+let dropped = checked and not held
+meas tran ov_peak_mid max ov_on
+meas tran drop_peak_mid max dropped
+let zero_ov_on_mid = ov_peak_mid
+let zero_held_mid = 1 - drop_peak_mid
+echo "zero_ov_on_mid = $&zero_ov_on_mid"
+echo "zero_held_mid = $&zero_held_mid"
+
+alter @VRAIL[pwl] = [ 0 0 0.2125u 0.85 2.2125u 0.85 ]
+tran 0.5n 2.2125u uic
+let ov_on = (v(vg_ov) gt (v(vrail) / 2)) and (v(vg_ov) gt 0.1)
+let held = v(xclamp.hold) gt (v(vrail) / 2)
+let checked = (v(vrail) gt 0.3) and (v(vrail) lt ($release_level - 0.01))
+let dropped = checked and not held
+meas tran ov_peak_fast max ov_on
+meas tran drop_peak_fast max dropped
+let zero_ov_on_fast = ov_peak_fast
+let zero_held_fast = 1 - drop_peak_fast
+echo "zero_ov_on_fast = $&zero_ov_on_fast"
+echo "zero_held_fast = $&zero_held_fast"
 .endc
 
 .end
