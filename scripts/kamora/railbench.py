@@ -15,7 +15,7 @@ from .spicerun import SpiceError
 CARRIER_HZ    = 915e6
 PERIOD        = 1 / CARRIER_HZ
 POINTS        = 40          # time steps per carrier cycle
-WHOLE_CYCLES  = 1000
+WHOLE_CYCLES  = 300
 READ_CYCLES   = 100
 RIPPLE_CYCLES = 10
 BLOCK_CYCLES  = 150
