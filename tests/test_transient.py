@@ -109,3 +109,46 @@ def test_garbled_inputs_fail(function):
         function(times, rail, rail[:-1], 0.9)
     with pytest.raises(MeasureError):
         function(times, rail[:5] + [math.nan] + rail[6:], rail, 0.9)
+
+
+def test_no_settle_time_for_a_swinging_rail():
+    # 0.90 V +- 0.08 V at 0.7 MHz never stays within 5% of its mean
+    times = [index * 2e-9 for index in range(3001)]
+    rail = [0.9 + 0.08 * math.sin(2 * math.pi * 0.7e6 * time) for time in times]
+    final, settle = transient.settle_after(times, rail, 0.0)
+    assert settle is None
+    assert final == pytest.approx(0.9, abs=0.03)
+
+
+# -----------------------------------------------------------------------------
+# Final window
+# -----------------------------------------------------------------------------
+
+def carrier_rail(mean, swing, swing_hz, ripple=0.01, stop=3e-6):
+    period = transient.PERIOD
+    times = [index * period / 8 for index in range(int(stop / period * 8) + 1)]
+    return times, [mean + swing * math.sin(2 * math.pi * swing_hz * time)
+                   + ripple * math.sin(2 * math.pi * 2 * time / period) for time in times]
+
+
+def test_final_extremes_drop_the_carrier_ripple():
+    # 10 mV of ripple at twice the carrier, nothing slower
+    times, rail = carrier_rail(0.78, 0.0, 1.0)
+    low, high = transient.final_extremes(times, rail)
+    assert low == pytest.approx(0.78, abs=1e-3)
+    assert high == pytest.approx(0.78, abs=1e-3)
+
+
+def test_final_extremes_keep_a_slow_swing():
+    # 0.90 V +- 0.10 V at 2 MHz: one whole swing inside the 0.5 us window
+    times, rail = carrier_rail(0.90, 0.10, 2e6)
+    low, high = transient.final_extremes(times, rail)
+    assert low == pytest.approx(0.80, abs=0.01)
+    assert high == pytest.approx(1.00, abs=0.01)
+    assert low < 0.85 < 0.95 < high
+
+
+def test_final_extremes_need_a_window():
+    times = [index * 1e-9 for index in range(11)]
+    with pytest.raises(MeasureError):
+        transient.final_extremes(times, [0.8] * 11, window=10e-9)

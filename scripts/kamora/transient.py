@@ -3,6 +3,7 @@
 # =============================================================================
 import argparse
 import csv
+import math
 import os
 import resource
 import sys
@@ -17,6 +18,7 @@ START_US      = {-10: 15.0, 0: 3.0}
 START_POINTS  = 20          # time steps per carrier cycle in the long runs
 SETTLE_BAND   = 0.05
 FINAL_US      = 0.5         # window for the final rail
+FINAL_CHUNK   = 20          # carrier cycles averaged per final reading
 CLAMP_SLOPE   = 0.23        # mV/us, static against the detector taps
 STEP_BEFORE   = 0.8e-6
 STEP_AFTER    = 5.2e-6
@@ -70,10 +72,28 @@ def rearmed_after(times, rail, hold, start):
 
 
 def settle_after(times, rail, start, window=FINAL_US * 1e-6):
-    """(final rail, time after start to stay within 5% of it)."""
+    """(final rail, time after start to stay within 5% of it); the time is
+    None where the rail ends outside that band."""
     stop = times[-1]
     final = measure.average(times, rail, stop - window, stop)
-    return final, measure.settle_time(times, rail, final, SETTLE_BAND * final, start)
+    try:
+        return final, measure.settle_time(times, rail, final, SETTLE_BAND * final, start)
+    except measure.MeasureError as error:
+        if "ends outside the band" not in str(error):
+            raise
+        return final, None
+
+
+def final_extremes(times, rail, window=FINAL_US * 1e-6, chunk=FINAL_CHUNK * PERIOD):
+    """Lowest and highest rail over the final window, each averaged over
+    chunk, so the carrier ripple drops out and a slow swing does not."""
+    stop = times[-1]
+    count = int(round(window / chunk))
+    if count < 2:
+        raise measure.MeasureError("the final window holds fewer than two chunks")
+    means = [measure.average(times, rail, stop - (index + 1) * chunk, stop - index * chunk)
+             for index in range(count)]
+    return min(means), max(means)
 
 
 # -----------------------------------------------------------------------------
@@ -123,9 +143,15 @@ def bench_startup(bench):
                             saved_extra=WATCHED, points=START_POINTS)
     times, rail, gate = table["time"], table["v(vrail)"], table["v(xdut.vg_ov)"]
     final, settle = settle_after(times, rail, 0.0)
+    low, high = final_extremes(times, rail)
     early = early_trip(times, rail, gate, trip)
-    print(f"rail_end_v = {final:.5f}")
-    print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"rail_mean_v = {final:.5f}")
+    print(f"rail_end_v = {low:.5f}")
+    print(f"rail_end_v = {high:.5f}")
+    if settle is None:
+        print("# the rail never stayed within 5% of its final mean")
+    else:
+        print(f"settle_us = {settle * 1e6:.3f}")
     print(f"rail_peak_v = {measure.peak(times, rail):.5f}")
     print(f"early_trip = {0 if early is None else 1}")
     if early is not None:
@@ -166,7 +192,8 @@ def step_case(folder, name):
     times, values = table["time"], table["v(vrail)"]
     final, settle = settle_after(times, values, STEP_BEFORE)
     before = measure.average(times, values, STEP_BEFORE - 0.2e-6, STEP_BEFORE)
-    return {"case": name, "rail_before_v": before, "rail_final_v": final, "recovery_us": settle * 1e6,
+    recovery = float("nan") if settle is None else settle * 1e6
+    return {"case": name, "rail_before_v": before, "rail_final_v": final, "recovery_us": recovery,
             "rail_peak_v": measure.peak(times, values), "rail_low_v": -measure.peak(times, [-v for v in values]),
             "hold_rearmed": rearmed_after(times, values, table["v(xdut.xclamp.hold)"], STEP_BEFORE)}
 
@@ -182,12 +209,21 @@ def bench_steps(bench):
         writer = csv.DictWriter(handle, fieldnames=list(results[0]))
         writer.writeheader()
         for result in results:
-            writer.writerow({key: f"{value:.4f}" if isinstance(value, float) else value
-                             for key, value in result.items()})
+            writer.writerow({key: recorded(value) for key, value in result.items()})
     for result in results:
         for key, value in result.items():
-            if key != "case":
+            if key == "case":
+                continue
+            if math.isnan(value):
+                print(f"# {result['case']}: the rail never stayed within 5% of its final mean")
+            else:
                 print(f"{result['case']}_{key} = {value:.4f}")
+
+
+def recorded(value):
+    if not isinstance(value, float):
+        return value
+    return "never" if math.isnan(value) else f"{value:.4f}"
 
 
 BENCHES = {"startup": bench_startup, "steps": bench_steps}
