@@ -400,6 +400,74 @@ C {lab_pin.sym} 1380 40 0 0 {name=l98 sig_type=std_logic lab=RAILLOW}
 C {lab_pin.sym} 1420 70 0 1 {name=l99 sig_type=std_logic lab=RAILOK}
 C {lab_pin.sym} 1420 40 0 1 {name=l100 sig_type=std_logic lab=VRAIL}
 T {------------------------------------------------------------
+Brown-out path
+------------------------------------------------------------} 1800 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1860 0 0 0 {name=RMEM
+w=0.5e-6
+l=4706u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1860 -30 0 1 {name=l_RMEM_a sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 1860 30 0 1 {name=l_RMEM_b sig_type=std_logic lab=MEM}
+T {2.4 Mohm rppd} 1900 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1860 160 0 0 {name=CMEM
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1860 130 0 1 {name=l_CMEM_a sig_type=std_logic lab=MEM}
+C {lab_pin.sym} 1860 190 0 1 {name=l_CMEM_b sig_type=std_logic lab=VSS}
+T {MEM trails the rail by 2.4 us. The rppd arm keeps that time constant
+within 10% over corners, because a slow dip to 0.65 V (about 0.1 V of
+lag) must not trip while a 0.35 V drop in 0.5 us (about 0.3 V) must.} 1900 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MBO
+l=0.3u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -30 0 1 {name=l_MBO_d sig_type=std_logic lab=MEM}
+C {lab_pin.sym} 2180 0 0 0 {name=l_MBO_g sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 2220 30 0 1 {name=l_MBO_s sig_type=std_logic lab=BROWN}
+C {lab_pin.sym} 2220 0 0 1 {name=l_MBO_b sig_type=std_logic lab=MEM}
+T {wide, L = 0.3u limits the ff_hot leakage} 2260 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 160 0 0 {name=MBOLD
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 130 0 1 {name=l_MBOLD_d sig_type=std_logic lab=BROWN}
+C {lab_pin.sym} 2180 160 0 0 {name=l_MBOLD_g sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 2220 190 0 1 {name=l_MBOLD_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 160 0 1 {name=l_MBOLD_b sig_type=std_logic lab=VSS}
+T {Gate on the rail, so the load weakens as the rail falls and
+holds BROWN low against the MBO leakage at 0.80 V.} 2260 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 160 0 0 {name=MBOK
+l=2u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 130 0 1 {name=l_MBOK_d sig_type=std_logic lab=RAILOK}
+C {lab_pin.sym} 2580 160 0 0 {name=l_MBOK_g sig_type=std_logic lab=BROWN}
+C {lab_pin.sym} 2620 190 0 1 {name=l_MBOK_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 160 0 1 {name=l_MBOK_b sig_type=std_logic lab=VSS}
+T {Pulls RAILOK only. A pull-down on DRAIL leaked enough at ff_hot
+to move the re-arm level by 70 mV.} 2660 180 0 0 0.2 0.2 {}
+T {------------------------------------------------------------
 Release latch and hold switch
 ------------------------------------------------------------} 0 850 0 0 0.3 0.3 {}
 T {hold = not(RAILOK and (REF_OK or released)). A low RAILOK
