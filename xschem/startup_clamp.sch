@@ -128,8 +128,8 @@ C {sg13g2_pr/cap_cpara.sym} 1000 -440 0 0 {name=CWDOV model=cparasitic C=1f spic
 C {lab_pin.sym} 1000 -470 0 1 {name=l27 sig_type=std_logic lab=DOV}
 C {lab_pin.sym} 1000 -410 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -440 0 0 {name=MOV1N
-l=0.5u
-w=0.3u
+l=0.13u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -140,8 +140,8 @@ C {lab_pin.sym} 1180 -440 0 0 {name=l30 sig_type=std_logic lab=DOV}
 C {lab_pin.sym} 1220 -410 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -440 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=MOV1P
-l=0.5u
-w=0.45u
+l=0.13u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -152,7 +152,8 @@ C {lab_pin.sym} 1180 -560 0 0 {name=l34 sig_type=std_logic lab=DOV}
 C {lab_pin.sym} 1220 -530 0 1 {name=l35 sig_type=std_logic lab=OVN}
 C {lab_pin.sym} 1220 -560 0 1 {name=l36 sig_type=std_logic lab=VRAIL}
 T {No capacitor from OVN to the rail: on a falling rail it held OVN
-below VSS and VG_OV on for 250 ns at ss_cold.} 1150 -700 0 0 0.2 0.2 {}
+below VSS and VG_OV on for 250 ns at ss_cold. Minimum-length
+devices load DOV least and cut the ss_cold turn-off to about 110 ns.} 1150 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -440 0 0 {name=MDRVN
 l=0.13u
 w=0.5u
@@ -467,6 +468,114 @@ C {lab_pin.sym} 2620 190 0 1 {name=l_MBOK_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 160 0 1 {name=l_MBOK_b sig_type=std_logic lab=VSS}
 T {Pulls RAILOK only. A pull-down on DRAIL leaked enough at ff_hot
 to move the re-arm level by 70 mV.} 2660 180 0 0 0.2 0.2 {}
+T {------------------------------------------------------------
+Low-rail reset
+------------------------------------------------------------} 1800 300 0 0 0.3 0.3 {}
+T {At ss_cold the detector runs on femtoamps near the re-arm level and
+lagged a slow falling rail by 50 mV. Two stacked thresholds against
+RBOR let BOR rise below about 0.52 V at ss_cold but only below 0.35 V
+at tt, so this path clears DRAIL at the slow corner alone.} 1800 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1860 450 0 0 {name=RBOR
+w=0.5e-6
+l=50000u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1860 420 0 1 {name=l_RBOR_a sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 1860 480 0 1 {name=l_RBOR_b sig_type=std_logic lab=BOR}
+T {147.8 Mohm, about 6 nA at tt} 1900 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 450 0 0 {name=MBOR
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 420 0 1 {name=l_MBOR_d sig_type=std_logic lab=BOR}
+C {lab_pin.sym} 2180 450 0 0 {name=l_MBOR_g sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 2220 480 0 1 {name=l_MBOR_s sig_type=std_logic lab=BORS}
+C {lab_pin.sym} 2220 450 0 1 {name=l_MBOR_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 610 0 0 {name=MBORD
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 580 0 1 {name=l_MBORD_d sig_type=std_logic lab=BORS}
+C {lab_pin.sym} 2180 610 0 0 {name=l_MBORD_g sig_type=std_logic lab=BORS}
+C {lab_pin.sym} 2220 640 0 1 {name=l_MBORD_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 610 0 1 {name=l_MBORD_b sig_type=std_logic lab=VSS}
+T {narrow and long, sets the level} 2260 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 450 0 0 {name=MBORINVP
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 420 0 1 {name=l_MBORINVP_s sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 2580 450 0 0 {name=l_MBORINVP_g sig_type=std_logic lab=BOR}
+C {lab_pin.sym} 2620 480 0 1 {name=l_MBORINVP_d sig_type=std_logic lab=BORINV}
+C {lab_pin.sym} 2620 450 0 1 {name=l_MBORINVP_b sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 610 0 0 {name=MBORINVN
+l=2u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 580 0 1 {name=l_MBORINVN_d sig_type=std_logic lab=BORINV}
+C {lab_pin.sym} 2580 610 0 0 {name=l_MBORINVN_g sig_type=std_logic lab=BOR}
+C {lab_pin.sym} 2620 640 0 1 {name=l_MBORINVN_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 610 0 1 {name=l_MBORINVN_b sig_type=std_logic lab=VSS}
+T {long, so BOR at 0.2 V reads low} 2660 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 450 0 0 {name=MBORBUFP
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2920 420 0 1 {name=l_MBORBUFP_s sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 2880 450 0 0 {name=l_MBORBUFP_g sig_type=std_logic lab=BORINV}
+C {lab_pin.sym} 2920 480 0 1 {name=l_MBORBUFP_d sig_type=std_logic lab=BORBUF}
+C {lab_pin.sym} 2920 450 0 1 {name=l_MBORBUFP_b sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 610 0 0 {name=MBORBUFN
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2920 580 0 1 {name=l_MBORBUFN_d sig_type=std_logic lab=BORBUF}
+C {lab_pin.sym} 2880 610 0 0 {name=l_MBORBUFN_g sig_type=std_logic lab=BORINV}
+C {lab_pin.sym} 2920 640 0 1 {name=l_MBORBUFN_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2920 610 0 1 {name=l_MBORBUFN_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 610 0 0 {name=MRESET
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 580 0 1 {name=l_MRESET_d sig_type=std_logic lab=DRAIL}
+C {lab_pin.sym} 3180 610 0 0 {name=l_MRESET_g sig_type=std_logic lab=BORBUF}
+C {lab_pin.sym} 3220 640 0 1 {name=l_MRESET_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 610 0 1 {name=l_MRESET_b sig_type=std_logic lab=VSS}
+T {The gate is driven to VSS by a full inverter. A gate on BOR itself
+sat 0.1 to 0.3 V above VSS and held DRAIL low at tt. The off-state
+leakage still lifts the ff_hot levels by about 20 mV.} 3260 630 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Release latch and hold switch
 ------------------------------------------------------------} 0 850 0 0 0.3 0.3 {}
