@@ -213,3 +213,118 @@ the two capacitor corners raised it to 23.8 uA.
 Each CCDD stage behaves as a cross-coupled latch. From a symmetric start with
 the input shunted it draws up to 0.7 uA from the rail for about 0.5 us at
 ff_hot, so the cut cases of shunt_range start from the latched state.
+
+9. Start-up and recovery
+========================
+
+9.1 Clamp latched from an empty capacitor
+-----------------------------------------
+In the first whole-circuit start-up the overvoltage taps led the rail, so
+VG_OV turned on at a 0.30 to 0.84 V rail and stayed on, and the hold released
+before REF_OK was valid. The taps are now compensated dividers, every latch
+starts in its hold state from 0 V, and the hold waits for REF_OK and the
+release level (startup_levels, zero-start runs at 0.1, 1 and 4 V/us).
+
+9.2 Armed overvoltage run started empty
+---------------------------------------
+``.ic`` on the rail node left the cap_cmim storage capacitors empty, because
+the kit model keeps the charge on an internal node behind a series resistor.
+The armed run never saw 1.20 V. The internal nodes are now preset as well.
+
+9.3 Slow overvoltage trip
+-------------------------
+With the compensated taps the trip delay was 67 to 103 ns at 2.5 V/us. A
+shorter sense pair (2.5 um), a stronger driver and a pull-down on VG_OV bring
+it to 25 to 47 ns and VG_OV on within 13 ns of a step to 1.20 V
+(clamp_trip, three corners).
+
+9.4 Amplifier gain lost at ff_hot
+---------------------------------
+The first stage put its input pair in triode at ff_hot (86 mV of VDS against
+127 mV of saturation voltage), for 42 dB of gain. A current-mirror first stage
+with a degenerated pair keeps it saturated, 120 mV above the limit at tt.
+
+9.5 Gate ripple at twice the carrier
+------------------------------------
+VG_REG carried 40 mV peak to peak at 1.83 GHz in whole runs, which shifted the
+rectifier output by about 1 uA against the block runs with a held gate. An RC
+filter (rhigh and cap_cmim) now sits in front of the shunt gates, and the
+block runs drive the gates through it.
+
+9.6 Control table edges
+-----------------------
+A fine sweep of the control table searched for the regulating edge from its
+low end and locked onto a kink below it, so restarts started at the wrong
+VG_REG. The search now starts from the middle crossing. The RF common mode
+also kicked the amplifier input by about 16 mV and the carrier drew about
+60 nA of DC gate current, both of which the presets now include.
+
+9.7 Restart diverged
+--------------------
+A restart that corrected the model by the net current could ask for a
+negative load, from which the static model has no solution. The corrected
+load is kept at or above zero.
+
+9.8 Whole run shorter than the loop
+-----------------------------------
+With the faster loop, a 300-cycle run at 0 dBm and 10 uA ended in the ring of
+the loop's first response and read up to 1.6 uA of net current. A 1000-cycle
+run at tt settles below 1 uA by 0.5 us, at 0.7852 V against the model's
+0.7853 V. Rail benches keep the 300 cycles that the specification fixes, so
+the start state and the restarts must carry the point instead.
+
+9.9 Miller ramp too slow at start-up
+------------------------------------
+At 0 dBm and 1 uA the rail reached 1.15 V within 0.3 us and the clamp
+released the hold at 0.7 us, but VG_REG then rose at only 0.12 V/us, because
+the sustained ramp is the first stage's current over the Miller capacitor
+(about 60 mV/us in amp_block). The rail cycled between 0.85 and 1.13 V on the
+clamp and ended outside the window after 3 us.
+
+9.10 Set point spread after the offset was removed
+--------------------------------------------------
+With the new amplifier's offset near zero the code-16 set point ran from
+0.7026 V at ff_hot to 0.8947 V at ss_cold, a 192.2 mV spread against the
+192 mV window, so the divider alone could not centre it. A longer lower
+device in the reference (10.2 um) tilts VREF towards PTAT, which narrows the
+spread to 188.8 mV with the drift still under 1.9 percent at every corner.
+The divider was re-centred (setpoint: 0.7057 V at ff_hot, 0.8938 V at
+ss_cold). Longer devices gave more room on the set point but took the drift
+over 2 percent at ff_hot (2.16 percent at 10.5 um).
+
+9.11 Re-arm lost with the brown-out path
+----------------------------------------
+Removing the first brown-out reset left the re-arm at 0.475 V at ss_cold and
+0.499 V at ff_hot on the 2 ms ramp, although the detector re-arms at 0.530 V
+and 0.505 V in DC. At ss_cold the detector moves DRAIL on picoamps and lags
+the ramp by about 55 mV. Putting the old reset back failed too, because its
+gate sat 0.1 to 0.3 V above VSS at a 0.80 V rail and its leakage held DRAIL
+low, so the hold never released at tt or ff_hot. The reset is now buffered
+by two inverters, so its gate sits at VSS when idle, and acts below about
+0.52 V at ss_cold only (startup_levels: re-arm 0.541, 0.517 and 0.524 V).
+A detector four or sixteen times wider added gate load on the tap and moved
+the release at tt instead.
+
+9.12 Fast brown-out at ss_cold
+------------------------------
+A 0.80 to 0.45 V drop in 1 us re-arms the hold at tt and ff_hot through a
+lagging copy of the rail (2.4 Mohm rppd and 1 pF) and a PMOS that compares
+it with the rail. At ss_cold that PMOS sees at most the 0.35 V drop as gate
+drive and carries only 2 to 14 nA, so the hold is not re-armed. A mirrored
+capacitor current gave the same drive, and the low-rail reset's time
+constant (about 1 us) is longer than the 170 ns that the rail spends below
+its level. A sense PMOS of four times the width raised the hold node from
+21 to 35 mV only, because its drain capacitance grows with it.
+
+9.13 Brown-out detector started held
+------------------------------------
+The first brown-out sense had a leakage-only NMOS load with its gate at VSS.
+At ss_cold its operating point settled with the sense node at 0.36 V, so the
+path started in its tripped state. The load's gate is now on the rail.
+
+9.14 Slow VG_OV release at ss_cold
+----------------------------------
+VG_OV took 259 ns to turn off once the rail fell below the release at
+ss_cold, because the OVN inverter's 0.5 um devices loaded DOV. Minimum-length
+devices bring it to 111 ns and the trip delay from 47 to 40 ns. A wider
+pull-up in that inverter slowed both edges (62 ns trip, 358 ns release).
