@@ -70,7 +70,9 @@ echo "pair_sat_margin_mv = $&pair_sat_margin_mv"
 * VFB steps 150 mV each way from the balance. The slew is read over the
 * middle 80 mV of a 100 mV move of VOUT, about the 94 mV of a 10 dB input
 * step, and includes the step across RNULL. The ramp is the Miller slope
-* alone, read from 0.5 us to 1 us after the step.
+* alone, read across CMILLER from 0.5 us to 1 us after the step. VOUT is not
+* used for it because the slew boost can take VOUT to a rail by then, and
+* because the extra step across RNULL is given back when the boost ends.
 tran 2n 4u
 meas tran amp_current avg i(vrailamp) from=0.5u to=1u
 meas tran rtest_i avg i(vrtest) from=0.5u to=1u
@@ -78,8 +80,9 @@ meas tran up_start when v(vout)=0.41 rise=1
 meas tran up_end when v(vout)=0.49 rise=1
 let amp_ua = -amp_current * 1e6
 let rz_ohm = 1 / abs(rtest_i)
-meas tran up_early find v(vout) at=1.5u
-meas tran up_late find v(vout) at=2u
+let miller = v(xamp.zero) - v(xamp.out1)
+meas tran up_early find miller at=1.5u
+meas tran up_late find miller at=2u
 let slew_up_mv_us = 80e-3 / (up_end - up_start) / 1e3
 let ramp_up_mv_us = (up_late - up_early) / 0.5e-3
 echo "amp_ua = $&amp_ua"
@@ -91,8 +94,9 @@ alter @vstep[pulse] = [ 0 -0.15 1u 1n 1n 5u 10u ]
 tran 2n 4u
 meas tran down_start when v(vout)=0.39 fall=1
 meas tran down_end when v(vout)=0.31 fall=1
-meas tran down_early find v(vout) at=1.5u
-meas tran down_late find v(vout) at=2u
+let miller = v(xamp.zero) - v(xamp.out1)
+meas tran down_early find miller at=1.5u
+meas tran down_late find miller at=2u
 let slew_down_mv_us = 80e-3 / (down_end - down_start) / 1e3
 let ramp_down_mv_us = (down_early - down_late) / 0.5e-3
 echo "slew_down_mv_us = $&slew_down_mv_us"

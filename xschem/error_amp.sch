@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================
-error_amp.sch  two-stage Miller error amplifier, nulling resistor
+error_amp.sch  two-stage Miller error amplifier with slew boost
 ============================================================} -200 -1100 0 0 0.4 0.4 {}
 C {ipin.sym} -160 -960 0 0 {name=p_VFB lab=VFB}
 C {ipin.sym} -160 -930 0 0 {name=p_VREF lab=VREF}
@@ -326,3 +326,274 @@ C {sg13g2_pr/cap_cpara.sym} 3540 -340 0 0 {name=CWVOUT model=cparasitic C=5f spi
 C {lab_pin.sym} 3540 -370 0 1 {name=l93 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 3540 -310 0 1 {name=l94 sig_type=std_logic lab=VSS}
 T {VOUT runs to the shunt array} 3580 -360 0 0 0.2 0.2 {}
+T {------------------------------------------------------------
+Slew boost
+------------------------------------------------------------} 0 0 0 0 0.3 0.3 {}
+T {pair current copies} 0 160 0 0 0.2 0.2 {}
+T {rise boost} 700 160 0 0 0.2 0.2 {}
+T {two units, rise is the start-up direction} 760 200 0 0 0.2 0.2 {}
+T {The rise sink takes 3/4 of the DP copy against all of DM, so the rise boost
+starts at a 4:3 split of the pair, about 15 mV at the input. The fall boost
+starts at 2:1, about 45 mV. A rise threshold of 2:1 let the start-up rail
+ring back above the window at tt} 700 660 0 0 0.2 0.2 {}
+T {The rise boost enters X and reaches OUT1 through the NMOS mirror. An NMOS
+pull-down on OUT1 idles 30 mV above VSS and leaked 0.1 uA at ff_hot, which
+gave 27 mV of offset} 1300 340 0 0 0.2 0.2 {}
+T {0.3u/0.8u keeps RISE and FALL light, so a boost is on within 0.3 us.
+Idle leakage of the pushes still adds about 25 percent to the first-stage
+gm at ff_hot} 1050 100 0 0 0.2 0.2 {}
+T {helps MPSRC while VOUT rises. MPSRC
+alone held the rise near 100 mV/us at ss_cold} 1640 200 0 0 0.2 0.2 {}
+T {fall boost} 2200 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 240 0 0 {name=MPCOPYMT
+l=1u
+w=0.25u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 60 210 0 1 {name=l95 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 20 240 0 0 {name=l96 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 60 270 0 1 {name=l97 sig_type=std_logic lab=CMX}
+C {lab_pin.sym} 60 240 0 1 {name=l98 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 340 0 0 {name=MPCOPYMB
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 60 310 0 1 {name=l99 sig_type=std_logic lab=CMX}
+C {lab_pin.sym} 20 340 0 0 {name=l100 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 60 370 0 1 {name=l101 sig_type=std_logic lab=DMCOPY}
+C {lab_pin.sym} 60 340 0 1 {name=l102 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 480 0 0 {name=MNCOPYMB
+l=1u
+w=1u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 60 450 0 1 {name=l103 sig_type=std_logic lab=DMCOPY}
+C {lab_pin.sym} 20 480 0 0 {name=l104 sig_type=std_logic lab=DMCOPY}
+C {lab_pin.sym} 60 510 0 1 {name=l105 sig_type=std_logic lab=DMCOPYX}
+C {lab_pin.sym} 60 480 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 580 0 0 {name=MNCOPYMT
+l=4u
+w=0.25u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 60 550 0 1 {name=l107 sig_type=std_logic lab=DMCOPYX}
+C {lab_pin.sym} 20 580 0 0 {name=l108 sig_type=std_logic lab=DMCOPY}
+C {lab_pin.sym} 60 610 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 60 580 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=MPCOPYPT
+l=1u
+w=0.25u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 210 0 1 {name=l111 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 280 240 0 0 {name=l112 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 320 270 0 1 {name=l113 sig_type=std_logic lab=CPX}
+C {lab_pin.sym} 320 240 0 1 {name=l114 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 340 0 0 {name=MPCOPYPB
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 310 0 1 {name=l115 sig_type=std_logic lab=CPX}
+C {lab_pin.sym} 280 340 0 0 {name=l116 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 320 370 0 1 {name=l117 sig_type=std_logic lab=DPCOPY}
+C {lab_pin.sym} 320 340 0 1 {name=l118 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=MNCOPYPB
+l=1u
+w=1u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 450 0 1 {name=l119 sig_type=std_logic lab=DPCOPY}
+C {lab_pin.sym} 280 480 0 0 {name=l120 sig_type=std_logic lab=DPCOPY}
+C {lab_pin.sym} 320 510 0 1 {name=l121 sig_type=std_logic lab=DPCOPYX}
+C {lab_pin.sym} 320 480 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 580 0 0 {name=MNCOPYPT
+l=4u
+w=0.25u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 550 0 1 {name=l123 sig_type=std_logic lab=DPCOPYX}
+C {lab_pin.sym} 280 580 0 0 {name=l124 sig_type=std_logic lab=DPCOPY}
+C {lab_pin.sym} 320 610 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 580 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 240 0 0 {name=MPRISET
+l=1u
+w=0.25u
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 210 0 1 {name=l127 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 680 240 0 0 {name=l128 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 720 270 0 1 {name=l129 sig_type=std_logic lab=RISEPX}
+C {lab_pin.sym} 720 240 0 1 {name=l130 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 340 0 0 {name=MPRISEB
+l=0.5u
+w=1u
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 310 0 1 {name=l131 sig_type=std_logic lab=RISEPX}
+C {lab_pin.sym} 680 340 0 0 {name=l132 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 720 370 0 1 {name=l133 sig_type=std_logic lab=RISE}
+C {lab_pin.sym} 720 340 0 1 {name=l134 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 480 0 0 {name=MNRISEB
+l=1u
+w=1u
+ng=1
+m=3
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 450 0 1 {name=l135 sig_type=std_logic lab=RISE}
+C {lab_pin.sym} 680 480 0 0 {name=l136 sig_type=std_logic lab=DPCOPY}
+C {lab_pin.sym} 720 510 0 1 {name=l137 sig_type=std_logic lab=RISENX}
+C {lab_pin.sym} 720 480 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 580 0 0 {name=MNRISET
+l=4u
+w=0.25u
+ng=1
+m=3
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 550 0 1 {name=l139 sig_type=std_logic lab=RISENX}
+C {lab_pin.sym} 680 580 0 0 {name=l140 sig_type=std_logic lab=DPCOPY}
+C {lab_pin.sym} 720 610 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 580 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 240 0 0 {name=MPRISEDIO
+l=0.8u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 210 0 1 {name=l143 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 980 240 0 0 {name=l144 sig_type=std_logic lab=RISE}
+C {lab_pin.sym} 1020 270 0 1 {name=l145 sig_type=std_logic lab=RISE}
+C {lab_pin.sym} 1020 240 0 1 {name=l146 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 240 0 0 {name=MPPUSH
+l=0.8u
+w=0.3u
+ng=1
+m=24
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 210 0 1 {name=l147 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 1280 240 0 0 {name=l148 sig_type=std_logic lab=RISE}
+C {lab_pin.sym} 1320 270 0 1 {name=l149 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1320 240 0 1 {name=l150 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 240 0 0 {name=MPLIFT
+l=0.8u
+w=0.3u
+ng=1
+m=24
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 210 0 1 {name=l151 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 1580 240 0 0 {name=l152 sig_type=std_logic lab=RISE}
+C {lab_pin.sym} 1620 270 0 1 {name=l153 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1620 240 0 1 {name=l154 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 240 0 0 {name=MPFALLT
+l=1u
+w=0.25u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 210 0 1 {name=l155 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 2180 240 0 0 {name=l156 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 2220 270 0 1 {name=l157 sig_type=std_logic lab=FALLPX}
+C {lab_pin.sym} 2220 240 0 1 {name=l158 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 340 0 0 {name=MPFALLB
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 310 0 1 {name=l159 sig_type=std_logic lab=FALLPX}
+C {lab_pin.sym} 2180 340 0 0 {name=l160 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 2220 370 0 1 {name=l161 sig_type=std_logic lab=FALL}
+C {lab_pin.sym} 2220 340 0 1 {name=l162 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MNFALLB
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 450 0 1 {name=l163 sig_type=std_logic lab=FALL}
+C {lab_pin.sym} 2180 480 0 0 {name=l164 sig_type=std_logic lab=DMCOPY}
+C {lab_pin.sym} 2220 510 0 1 {name=l165 sig_type=std_logic lab=FALLNX}
+C {lab_pin.sym} 2220 480 0 1 {name=l166 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 580 0 0 {name=MNFALLT
+l=4u
+w=0.25u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 550 0 1 {name=l167 sig_type=std_logic lab=FALLNX}
+C {lab_pin.sym} 2180 580 0 0 {name=l168 sig_type=std_logic lab=DMCOPY}
+C {lab_pin.sym} 2220 610 0 1 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 580 0 1 {name=l170 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 240 0 0 {name=MPFALLDIO
+l=0.8u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 210 0 1 {name=l171 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 2480 240 0 0 {name=l172 sig_type=std_logic lab=FALL}
+C {lab_pin.sym} 2520 270 0 1 {name=l173 sig_type=std_logic lab=FALL}
+C {lab_pin.sym} 2520 240 0 1 {name=l174 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 240 0 0 {name=MPPULL
+l=0.8u
+w=0.3u
+ng=1
+m=32
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 210 0 1 {name=l175 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 2780 240 0 0 {name=l176 sig_type=std_logic lab=FALL}
+C {lab_pin.sym} 2820 270 0 1 {name=l177 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 2820 240 0 1 {name=l178 sig_type=std_logic lab=VRAIL}
