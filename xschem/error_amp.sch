@@ -330,17 +330,19 @@ T {------------------------------------------------------------
 Slew boost
 ------------------------------------------------------------} 0 0 0 0 0.3 0.3 {}
 T {pair current copies} 0 160 0 0 0.2 0.2 {}
+T {Copies run at half the diode current. Their 0.5u/0.25u drain-side devices
+keep the load on DP and DM small. With 1u/0.5u the loop lost 4 degrees of
+phase margin at 0 dBm and 10 uA} 0 660 0 0 0.2 0.2 {}
 T {rise boost} 700 160 0 0 0.2 0.2 {}
-T {two units, rise is the start-up direction} 760 200 0 0 0.2 0.2 {}
 T {The rise sink takes 3/4 of the DP copy against all of DM, so the rise boost
 starts at a 4:3 split of the pair, about 15 mV at the input. The fall boost
 starts at 2:1, about 45 mV. A rise threshold of 2:1 let the start-up rail
-ring back above the window at tt} 700 660 0 0 0.2 0.2 {}
+ring back above the window at tt} 700 780 0 0 0.2 0.2 {}
 T {The rise boost enters X and reaches OUT1 through the NMOS mirror. An NMOS
 pull-down on OUT1 idles 30 mV above VSS and leaked 0.1 uA at ff_hot, which
 gave 27 mV of offset} 1300 340 0 0 0.2 0.2 {}
 T {0.3u/0.8u keeps RISE and FALL light, so a boost is on within 0.3 us.
-Idle leakage of the pushes still adds about 25 percent to the first-stage
+Idle leakage of the pushes still adds about 28 percent to the first-stage
 gm at ff_hot} 1050 100 0 0 0.2 0.2 {}
 T {helps MPSRC while VOUT rises. MPSRC
 alone held the rise near 100 mV/us at ss_cold} 1640 200 0 0 0.2 0.2 {}
@@ -358,8 +360,8 @@ C {lab_pin.sym} 20 240 0 0 {name=l96 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 60 270 0 1 {name=l97 sig_type=std_logic lab=CMX}
 C {lab_pin.sym} 60 240 0 1 {name=l98 sig_type=std_logic lab=VRAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 340 0 0 {name=MPCOPYMB
-l=0.5u
-w=1u
+l=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -406,8 +408,8 @@ C {lab_pin.sym} 280 240 0 0 {name=l112 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 320 270 0 1 {name=l113 sig_type=std_logic lab=CPX}
 C {lab_pin.sym} 320 240 0 1 {name=l114 sig_type=std_logic lab=VRAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 340 0 0 {name=MPCOPYPB
-l=0.5u
-w=1u
+l=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -454,8 +456,8 @@ C {lab_pin.sym} 680 240 0 0 {name=l128 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 720 270 0 1 {name=l129 sig_type=std_logic lab=RISEPX}
 C {lab_pin.sym} 720 240 0 1 {name=l130 sig_type=std_logic lab=VRAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 340 0 0 {name=MPRISEB
-l=0.5u
-w=1u
+l=0.25u
+w=0.5u
 ng=1
 m=2
 model=sg13_lv_pmos
@@ -529,7 +531,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2200 240 0 0 {name=MPFALLT
 l=1u
 w=0.25u
 ng=1
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -538,10 +540,10 @@ C {lab_pin.sym} 2180 240 0 0 {name=l156 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 2220 270 0 1 {name=l157 sig_type=std_logic lab=FALLPX}
 C {lab_pin.sym} 2220 240 0 1 {name=l158 sig_type=std_logic lab=VRAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 340 0 0 {name=MPFALLB
-l=0.5u
-w=1u
+l=0.25u
+w=0.5u
 ng=1
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -553,7 +555,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MNFALLB
 l=1u
 w=1u
 ng=1
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -565,7 +567,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2200 580 0 0 {name=MNFALLT
 l=4u
 w=0.25u
 ng=1
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -589,7 +591,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2800 240 0 0 {name=MPPULL
 l=0.8u
 w=0.3u
 ng=1
-m=32
+m=24
 model=sg13_lv_pmos
 spiceprefix=X
 }
