@@ -114,7 +114,107 @@ The findings below are all rated serious.
      - ``control_current`` and ``control_current_corners`` print the output
        level beside the current.
 
-3. Left to the designers
+3. Review of the first cut
+==========================
+
+The first cut was then run as a whole circuit from an empty storage
+capacitor and through load and input steps, and the benches were read again
+with the real neighbours of every block. The cases below came out of that
+review, with a second reading of the changed plan (P1 to P5). Severity is
+serious where the circuit fails its function and minor where only a bench or
+a margin was wrong. The loop that was built is the changed plan's linear
+two-stage Miller loop with the slew-boost path on large errors that the plan
+allows, so no other loop structure needed a review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - No start from empty. At 0 dBm and 1 uA VG_OV turned on at a 0.30 to
+       0.84 V rail and never released. At -10 dBm and 10 uA the hold
+       released with REF_OK below its level and the rail stayed near
+       0.45 V. Serious.
+     - Compensated overvoltage and rail taps, every latch starting in its
+       hold state from 0 V, and the hold kept until REF_OK and the release
+       level.
+     - ``startup`` at every corner, both conditions; the zero-start rows of
+       ``startup_levels`` at 0.1, 1 and 4 V/us.
+   * - C2
+     - The armed overvoltage run left the storage capacitors empty, so a
+       clamp with its driver cut still passed. Serious.
+     - The capacitors' own nodes are preset.
+     - ``overvoltage``; planted fault ``tests/faults/ovdriver_cut.patch``
+       (the armed run peaks at 1.67 V at tt).
+   * - C3
+     - A 30 kHz zero and a first stage slewing at 4 mV/us gave 12 to 34 us
+       of recovery. Serious.
+     - Faster two-stage loop (zero near a third of crossover, output pole
+       above the strongest crossover) and a slew boost that acts beyond a
+       dead zone of about 15 mV (rise) and 45 mV (fall) at the input.
+     - ``loop_ac`` at every corner; ``amp_block`` ramp rows; ``make steps``
+       (section 6 of the README).
+   * - C4
+     - 40 mV of gate ripple at twice the carrier in the whole circuit,
+       none in the block runs. Serious.
+     - RC filter of kit devices in front of the shunt gates, and block runs
+       that drive the gates through it.
+     - Rail benches print ``ripple_mv``.
+   * - C5
+     - The projected-drift rule allowed only 0.125 uA of net current.
+       Minor.
+     - Acceptance by net current within 1 uA and Miller drift within 4 mV,
+       projected drift printed only; restarts re-solve the model with the
+       net current as extra load, at most three times.
+     - ``tests/test_settle.py``; rail benches print both figures.
+   * - C6
+     - Gain 42 dB at ff_hot with the input pair in triode. Serious.
+     - Current-mirror first stage with a degenerated pair.
+     - ``amplifier_gain`` and ``amplifier_pair_saturated`` at every corner.
+   * - C11
+     - TRIM=31 settled 5 mV below the trip at tt. Serious.
+     - Trip at 1.09 V at tt, above code 31 (0.913 V). At ss_cold code 31
+       sets 1.035 V against a 0.966 V trip, so the row waits for a
+       reference with a narrower spread over corners.
+     - ``regulate_code0`` and ``regulate_code31`` at every corner;
+       ``setpoint`` prints code 31 at every corner.
+   * - C12
+     - The brown-out re-arm failed at ss_cold. Serious.
+     - A lagging copy of the rail re-arms on a fast drop, and a low-rail
+       reset buffered to VSS holds the re-arm level at ss_cold.
+     - ``hold_rearm`` and ``brownout_rearm`` at every corner; the fast drop
+       at ss_cold is still missed (``signoff/pending``).
+   * - P1
+     - A nested class-A sink gives back only its standby on a step down.
+       Serious.
+     - No sink was built; the detuning loop carries the steps.
+     - ``make steps``.
+   * - P2
+     - A 300 kHz crossover lets a step down re-arm the hold. Serious.
+     - Crossover of 350 kHz to 1.3 MHz over the operating points with the
+       fall boost, and re-arm checked in the step runs.
+     - ``make steps`` prints ``hold_rearmed``.
+   * - P3
+     - The fast loop does not fit 1.6 uA. Serious.
+     - Amplifier at most 2.0 uA at tt, gate network under 2 pF.
+     - ``amplifier_current``, ``control_current``, ``phase_margin``.
+   * - P4
+     - A 50 ns trip lets the 1.20 V preset pass 1.32 V. Serious.
+     - VG_OV fully on within 25 ns of a step to 1.20 V from 0 V.
+     - ``clamp_step_on``; ``overvoltage``.
+   * - P5
+     - The start-up row would fail a correct clamp that trips on the way
+       up. Minor.
+     - The rows fail only on a trip below the static level before the rail
+       has reached it, or on VG_OV staying on more than 50 ns below the
+       release level.
+     - ``startup`` rows; ``tests/test_transient.py``.
+
+4. Left to the designers
 ========================
 
 The review did not check the amplifier's input range against VREF at
