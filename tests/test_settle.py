@@ -75,3 +75,41 @@ def test_missing_miller_node_fails():
     del table[HIGH]
     with pytest.raises(KeyError):
         railbench.settle_figures(table, 50.0, INTEGRATOR)
+
+
+# -----------------------------------------------------------------------------
+# Restart corrections
+# -----------------------------------------------------------------------------
+
+def plant_net(correction, true_correction=-2.0, gain=0.5):
+    # net surplus of a run whose model load is off by true_correction
+    return gain * (correction - true_correction)
+
+
+def test_surplus_asks_for_less_model_load():
+    # a surplus must lower the model load, a deficit raise it
+    assert railbench.next_correction([(0.0, 1.0)], 10) < 0
+    assert railbench.next_correction([(0.0, -1.0)], 10) > 0
+
+
+def test_first_step_is_scaled_by_the_loop_takeback():
+    assert railbench.next_correction([(0.0, 1.0)], 10) == pytest.approx(-1.0 / railbench.LOOP_TAKEBACK)
+
+
+def test_restarts_converge_on_a_linear_plant():
+    tried = [(0.0, plant_net(0.0))]
+    for _ in range(3):
+        correction = railbench.next_correction(tried, 10)
+        tried.append((correction, plant_net(correction)))
+    assert abs(tried[-1][1]) < 1e-6
+    assert tried[-1][0] == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_secant_of_the_wrong_sign_is_not_followed():
+    # the net moved against the correction, so the plain step is taken
+    tried = [(0.0, 1.0), (-2.0, 1.5)]
+    assert railbench.next_correction(tried, 10) == pytest.approx(-2.0 - 1.5 / railbench.LOOP_TAKEBACK)
+
+
+def test_model_load_never_below_zero():
+    assert railbench.next_correction([(0.0, 20.0)], 1) == pytest.approx(-1.0)

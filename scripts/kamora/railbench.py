@@ -313,23 +313,32 @@ print integ
                 print(f"{key} = {figures[key]:.4f}")
             if figures["settled"]:
                 return figures["rail_v"], attempt
-            # Re-solve the model with the run's surplus as extra load. The loop
-            # takes back part of the start error within the run, so the first
-            # correction is scaled up by that share, and later ones follow a
-            # secant over the runs. Once the surplus is small, the rail is also
-            # moved by part of the integral path's error, which the carrier's
-            # ripple leaves apart from the DC relation.
+            # Once the surplus is small, the rail is also moved by part of the
+            # integral path's error, which the carrier's ripple leaves apart
+            # from the DC relation.
             tried.append((correction, figures["net_ua"]))
-            step = figures["net_ua"] / LOOP_TAKEBACK
-            if len(tried) >= 2 and tried[-1][0] != tried[-2][0]:
-                secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-                if secant < 0:
-                    step = -tried[-1][1] / secant
-            # the static model has no table below zero load
-            correction = max(correction + step, -iload_ua)
+            correction = next_correction(tried, iload_ua)
             if abs(figures["net_ua"]) <= 2 * NET_LIMIT_UA:
                 offset = max(min(offset + 0.4 * figures["rail_error_mv"] * 1e-3, 0.03), -0.03)
         return None, RESTARTS
+
+
+def next_correction(tried, iload_ua):
+    """Extra model load for the next restart from (correction, net uA) pairs.
+
+    A surplus means the rectifier gives more than the model at the preset
+    gate, so the model is solved with that much less load, which asks for more
+    cut. The loop takes back part of the start error within the run, so the
+    first step is scaled up by that share, and later ones follow a secant
+    over the runs where its slope has the physical sign."""
+    correction, net = tried[-1]
+    step = -net / LOOP_TAKEBACK
+    if len(tried) >= 2 and tried[-1][0] != tried[-2][0]:
+        secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+        if secant > 0:
+            step = -net / secant
+    # the static model has no table below zero load
+    return max(correction + step, -iload_ua)
 
 
 # -----------------------------------------------------------------------------
