@@ -328,3 +328,13 @@ VG_OV took 259 ns to turn off once the rail fell below the release at
 ss_cold, because the OVN inverter's 0.5 um devices loaded DOV. Minimum-length
 devices bring it to 111 ns and the trip delay from 47 to 40 ns. A wider
 pull-up in that inverter slowed both edges (62 ns trip, 358 ns release).
+
+9.15 Restarts stepped the wrong way
+-----------------------------------
+A surplus in a whole run was added to the model's load, which asks for less
+cut, and a secant was followed only with the unphysical slope, so every
+restart moved away from the set point (at tt, 0 dBm and 10 uA the net went
+from -1.6 to -10.5 uA over three restarts). A surplus now lowers the model
+load. At that point the net current still barely follows the preset,
+because the loop works off the front end's start transient within the run,
+so the point is left pending.
