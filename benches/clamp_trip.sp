@@ -1,6 +1,6 @@
 * clamp_trip: overvoltage trip, delay, release, bleed and step of startup_clamp
 *==============================================================================
-* clamp_trip.sp  overvoltage trip level, delay, bleed and step
+* clamp_trip.sp  overvoltage trip level, delay, bleed, step and ramp
 *==============================================================================
 
 *------------------------------------------------------------------------------
@@ -16,7 +16,7 @@ XCLAMP  VCLAMP 0 REF_OK VG_REG VG_OV            startup_clamp
 XSHUNT  0 0 VG_REG VG_OV 0                      shunt_array
 
 *------------------------------------------------------------------------------
-* Static levels, 2.5 V/us ramp and 1.20 V step
+* Static levels, 2.5 V/us ramp, 1.20 V step and ramps from zero
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
@@ -53,6 +53,24 @@ tran 0.05n 200n uic
 meas tran t_on when v(vg_ov) = 1.08 rise = last
 let step_on_ns = (t_on - 10n) * 1e9
 echo "step_on_ns = $&step_on_ns"
+
+* ramps from 0 V at 0.5 and 4 V/us, every node at 0 V
+* The trip on a ramp is compared with the static trip, positive when early.
+* VG_OV counts as on as in the start-up bench.
+alter @VRAIL[pwl] = [ 0 0 10n 0 2.51u 1.25 3u 1.25 ]
+tran 0.5n 3u uic
+let ov_on = (v(vg_ov) gt (v(vrail) / 2)) and (v(vg_ov) gt 0.1)
+meas tran ramp_trip_slow find v(vrail) when ov_on = 0.5 rise = 1
+set ramp_slow_level = "$&ramp_trip_slow"
+
+alter @VRAIL[pwl] = [ 0 0 10n 0 322.5n 1.25 600n 1.25 ]
+tran 0.1n 600n uic
+let ov_on = (v(vg_ov) gt (v(vrail) / 2)) and (v(vg_ov) gt 0.1)
+meas tran ramp_trip_fast find v(vrail) when ov_on = 0.5 rise = 1
+let ramp_lead_mv = ($trip_level - $ramp_slow_level) * 1e3
+let ramp_lead_fast_mv = ($trip_level - ramp_trip_fast) * 1e3
+echo "ramp_lead_mv = $&ramp_lead_mv"
+echo "ramp_lead_fast_mv = $&ramp_lead_fast_mv"
 .endc
 
 .end

@@ -28,30 +28,19 @@ C {lab_pin.sym} 60 -670 0 1 {name=l2 sig_type=std_logic lab=TAPOV}
 T {16.29 Mohm} 100 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 60 -540 0 0 {name=RBOTOV
 w=0.5e-6
-l=4612u
+l=4658u
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 60 -570 0 1 {name=l3 sig_type=std_logic lab=TAPOV}
-C {lab_pin.sym} 60 -510 0 1 {name=l4 sig_type=std_logic lab=BOTOV}
-T {13.64 Mohm} 100 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 -380 0 0 {name=RBOTOVP
-w=0.5e-6
-l=382u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 60 -410 0 1 {name=l5 sig_type=std_logic lab=BOTOV}
-C {lab_pin.sym} 60 -350 0 1 {name=l6 sig_type=std_logic lab=VSS}
-T {0.19 Mohm rppd} 100 -400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 60 -510 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {13.78 Mohm} 100 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -700 0 0 {name=CTOPOV
 model=cap_cmim
-w=55.6u
-l=55.6u
+w=55.65u
+l=55.65u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 300 -730 0 1 {name=l7 sig_type=std_logic lab=VRAIL}
@@ -67,8 +56,10 @@ C {lab_pin.sym} 300 -510 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {The trip moves about 20 mV for every 1 mV of tap error, so both arms
 carry large capacitors. The rhigh end capacitance (about 0.4 pF at the
 tap) and the cmim corner then shift the ratio by under 0.3%. CTOPOV is
-set for no lag at tt on 0.1 and 4 V/us ramps from zero, and leads
-slightly at ss_cold. A lagging tap trips early on a rising rail.} 400 -760 0 0 0.2 0.2 {}
+set so that the tap never lags on a ramp from zero, because a lagging
+tap trips early on a rising rail. The lower arm is rhigh alone. An rppd
+part there lifted the ff_hot static trip, which the capacitors did not
+follow, and a 0.5 V/us ramp from zero tripped 20 mV early at ff_hot.} 400 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -440 0 0 {name=MSENSEN
 l=2.5u
 w=0.216u
