@@ -338,3 +338,14 @@ from -1.6 to -10.5 uA over three restarts). A surplus now lowers the model
 load. At that point the net current still barely follows the preset,
 because the loop works off the front end's start transient within the run,
 so the point is left pending.
+
+9.16 Early trip on a ramp from zero at ff_hot
+---------------------------------------------
+In the start-up at ff_hot, -10 dBm and 10 uA, VG_OV turned on at a 1.003 V
+rail against a 1.020 V static trip. An rppd part in the lower arm of the
+overvoltage tap raised the static ratio at ff_hot, which the capacitor ratio
+that sets the tap on a fast ramp cannot follow. The lower arm is rhigh alone
+(clamp_trip ramp_lead_mv: -38.6, -75.2 and -6.8 mV at tt, ss_cold and
+ff_hot). Sharing charge from a second sense pair onto DOV to speed the
+release turned VG_OV off again right after the trip, and a separate release
+comparator flipped near the trip, so the ss_cold release still takes 107 ns.
