@@ -349,3 +349,28 @@ that sets the tap on a fast ramp cannot follow. The lower arm is rhigh alone
 ff_hot). Sharing charge from a second sense pair onto DOV to speed the
 release turned VG_OV off again right after the trip, and a separate release
 comparator flipped near the trip, so the ss_cold release still takes 107 ns.
+
+9.17 Gate current misread
+-------------------------
+A plain mean of VG_REG less the filtered gate over a transient's uneven time
+steps showed 3 to 5 mV across the gate resistor, which read as about 100 nA
+of carrier-driven gate current. Weighted by time it is about zero, and a
+front-end run with the gate driven from a source gives under 3.2 nA at
+0 dBm from 0 to 0.6 V at tt and ss_cold. Averages are taken over time.
+
+9.18 Start-up at ss_cold cycles on the clamp
+--------------------------------------------
+At ss_cold the overvoltage band (trip 0.966 V, release 0.899 V) sits on the
+0.894 V untrimmed set point, so after the hand-over the amplifier sees only
+19 to 33 mV of error, close to the rise boost's dead zone. VG_REG climbs at
+about 50 mV/us and the rail relaxes between 0.86 and 1.06 V on the clamp
+until the end of the 3 us run. A push four to eight times larger either did
+not settle, ended 13 mV high, or added 12 mV of offset.
+
+9.19 Windup after the start-up overshoot
+----------------------------------------
+At tt, 0 dBm and 1 uA the rail overshoots to 1.0 V, and with the input fully
+cut it falls at the load's 20 mV/us. The amplifier integrates the error
+over the whole descent and takes VG_REG to 0.87 V against about 0.52 V
+needed, so a 6 us run leaves the rail at 0.65 V, though the 3 us start-up
+row is met while the rail passes through the window.
