@@ -131,14 +131,14 @@ wrdata clamp.txt v(vrail) v(vg_ov)
 # Start-up from an empty capacitor
 # -----------------------------------------------------------------------------
 
-def bench_startup(bench):
+def bench_startup(bench, stop_us=None):
     pin, iload = condition("pin_dbm"), condition("iload_ua")
     if pin not in START_US:
         raise MeasureFailure(f"no start-up time set for {pin} dBm")
     trip, release = clamp_levels(bench)
     print(f"trip_v = {trip:.4f}")
     print(f"ov_release_v = {release:.4f}")
-    cycles = int(START_US[pin] * 1e-6 / PERIOD)
+    cycles = int((stop_us or START_US[pin]) * 1e-6 / PERIOD)
     table = bench.whole_run(16, pin, iload, None, None, None, None, "startup", cycles=cycles, uic=True,
                             saved_extra=WATCHED, points=START_POINTS)
     times, rail, gate = table["time"], table["v(vrail)"], table["v(xdut.vg_ov)"]
@@ -232,10 +232,14 @@ BENCHES = {"startup": bench_startup, "steps": bench_steps}
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Kamora start-up and step benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--stop-us", type=float, help="start-up run length in place of the standard one")
     arguments = parser.parse_args(argv)
     bench = Bench()
     try:
-        BENCHES[arguments.bench](bench)
+        if arguments.bench == "startup":
+            bench_startup(bench, arguments.stop_us)
+        else:
+            BENCHES[arguments.bench](bench)
     except (SpiceError, measure.MeasureError, MeasureFailure) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
