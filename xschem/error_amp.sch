@@ -301,7 +301,7 @@ C {lab_pin.sym} 2940 -730 0 1 {name=l84 sig_type=std_logic lab=ZERO}
 T {about 4.7 pF} 2980 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2940 -560 0 0 {name=RNULL
 w=0.5e-6
-l=112u
+l=120u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -309,7 +309,8 @@ b=0
 m=1}
 C {lab_pin.sym} 2940 -590 0 1 {name=l85 sig_type=std_logic lab=ZERO}
 C {lab_pin.sym} 2940 -530 0 1 {name=l86 sig_type=std_logic lab=VOUT}
-T {about 0.36 Mohm at tt, zero near 93 kHz} 2980 -580 0 0 0.2 0.2 {}
+T {about 0.39 Mohm at tt, zero near 87 kHz. 112u left the loop
+crossover at 197 kHz at ff_hot, 0 dBm and 1 uA} 2980 -580 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Wire load
 ------------------------------------------------------------} 3500 -1000 0 0 0.3 0.3 {}
@@ -334,16 +335,18 @@ T {Copies run at half the diode current. Their 0.5u/0.25u drain-side devices
 keep the load on DP and DM small. With 1u/0.5u the loop lost 4 degrees of
 phase margin at 0 dBm and 10 uA} 0 660 0 0 0.2 0.2 {}
 T {rise boost} 700 160 0 0 0.2 0.2 {}
-T {The rise sink takes 3/4 of the DP copy against all of DM, so the rise boost
-starts at a 4:3 split of the pair, about 15 mV at the input. The fall boost
-starts at 2:1, about 45 mV. A rise threshold of 2:1 let the start-up rail
-ring back above the window at tt} 700 780 0 0 0.2 0.2 {}
+T {Each sink takes 2/3 of its pair copy against the whole other side, so both
+boosts start at a 3:2 split of the pair. Equal splits hold RISE and FALL at
+one idle level, and the idle leakage of MPPUSH and MPPULL then cancels at
+OUT1. With the rise at 4:3 and the fall at 2:1, the push leaked 9 nA more
+and gave -3.5 mV of offset at ff_hot. Both at 4:3 leaked 16 nA each and cost
+7 degrees of loop phase margin there. A rise threshold of 2:1 let the
+start-up rail ring back above the window at tt} 700 780 0 0 0.2 0.2 {}
 T {The rise boost enters X and reaches OUT1 through the NMOS mirror. An NMOS
 pull-down on OUT1 idles 30 mV above VSS and leaked 0.1 uA at ff_hot, which
 gave 27 mV of offset} 1300 340 0 0 0.2 0.2 {}
 T {0.3u/0.8u keeps RISE and FALL light, so a boost is on within 0.3 us.
-Idle leakage of the pushes still adds about 28 percent to the first-stage
-gm at ff_hot} 1050 100 0 0 0.2 0.2 {}
+Idle leakage of the pushes still adds to the first-stage gm at ff_hot} 1050 100 0 0 0.2 0.2 {}
 T {helps MPSRC while VOUT rises. MPSRC
 alone held the rise near 100 mV/us at ss_cold} 1640 200 0 0 0.2 0.2 {}
 T {fall boost} 2200 160 0 0 0.2 0.2 {}
@@ -375,7 +378,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 40 480 0 0 {name=MNCOPYMB
 l=1u
 w=1u
 ng=1
-m=2
+m=3
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -387,7 +390,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 40 580 0 0 {name=MNCOPYMT
 l=4u
 w=0.25u
 ng=1
-m=2
+m=3
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -423,7 +426,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=MNCOPYPB
 l=1u
 w=1u
 ng=1
-m=2
+m=3
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -435,7 +438,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 580 0 0 {name=MNCOPYPT
 l=4u
 w=0.25u
 ng=1
-m=2
+m=3
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -471,7 +474,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 480 0 0 {name=MNRISEB
 l=1u
 w=1u
 ng=1
-m=3
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -483,7 +486,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 580 0 0 {name=MNRISET
 l=4u
 w=0.25u
 ng=1
-m=3
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -555,7 +558,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MNFALLB
 l=1u
 w=1u
 ng=1
-m=2
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -567,7 +570,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2200 580 0 0 {name=MNFALLT
 l=4u
 w=0.25u
 ng=1
-m=2
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
