@@ -374,3 +374,26 @@ cut it falls at the load's 20 mV/us. The amplifier integrates the error
 over the whole descent and takes VG_REG to 0.87 V against about 0.52 V
 needed, so a 6 us run leaves the rail at 0.65 V, though the 3 us start-up
 row is met while the rail passes through the window.
+
+9.20 Slew boost on the first stage
+----------------------------------
+An NMOS pull-down on OUT1 idled with its gate 28 mV above VSS and leaked
+4 to 8 nA a device at ff_hot, for -27 mV of offset. Every push is a PMOS
+now. In one branch the sink was larger than the source at balance, so the
+boost was on at idle (33.6 mV of offset at tt). Push gates of 0.5/1 um took
+about 1 us to turn on from a 30 to 50 nA excess, so the devices are
+0.3/0.8 um. With the boost, VOUT reached a rail before the read window and a
+level-to-level read counted the step across RNULL, which is given back when
+the boost stops, so amp_block reads the ramp across CMILLER. A 2:1 rise
+threshold let the start-up rail ring back to 1.04 V at tt.
+
+9.21 Boost leakage moved the set point at ff_hot
+------------------------------------------------
+With a 4:3 rise split and a 2:1 fall split, RISE idled 77 mV and FALL 43 mV
+below the rail, so at ff_hot the push leaked 16.0 nA into the mirror and
+the pull 6.7 nA into OUT1. The offset was -3.48 mV and the ff_hot set point
+0.6988 V. Both boosts now start at a 3:2 split and leak about 12.5 nA each
+(offset -0.30 mV, set point 0.7060 V). Both at 4:3 also cancelled, but the
+extra leakage raised the ff_hot first-stage gain and cut the phase margin
+at 0 dBm and 10 uA from 53.8 to 46.9 degrees. RNULL went from 112 to 120 um
+to bring the ff_hot crossover at 0 dBm and 1 uA from 197 to 204 kHz.
