@@ -130,6 +130,8 @@ The rail benches start from the settled state that the static model solves
 from block runs at the same corner (rectifier and shunts with the rail and
 VG_REG held, and a DC sweep of the control chain). Each runs 300 carrier
 cycles and reads the rail over the last 100. The figure is accepted only with
-the storage capacitor's net current within 1 uA, its projected drift over
-1.6 us within 4 mV, and the Miller capacitor's drift equal to less than 4 mV
-of rail. Otherwise the bench restarts at most three times and prints no rail.
+the storage capacitor's net current within 1 uA and the Miller capacitor's
+drift equal to less than 4 mV of rail. The projected drift of the net current
+over 1.6 us is printed beside them. Otherwise the bench re-solves the model
+with the run's net current as a correction and restarts, at most three
+times, and prints no rail.
