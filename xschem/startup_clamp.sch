@@ -104,7 +104,7 @@ T {copy of MSENSEP at 1/5, hysteresis
 and regeneration once OVN falls} 760 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -860 0 0 {name=MSWOV
 l=1u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -114,7 +114,8 @@ C {lab_pin.sym} 720 -890 0 1 {name=l23 sig_type=std_logic lab=VRAIL}
 C {lab_pin.sym} 680 -860 0 0 {name=l24 sig_type=std_logic lab=OVN}
 C {lab_pin.sym} 720 -830 0 1 {name=l25 sig_type=std_logic lab=FBOV}
 C {lab_pin.sym} 720 -860 0 1 {name=l26 sig_type=std_logic lab=VRAIL}
-T {L = 1u, leakage at ff_hot lowered the trip} 760 -840 0 0 0.2 0.2 {}
+T {L = 1u, leakage at ff_hot lowered the trip.
+Narrow, because the rail couples through its gate into OVN.} 760 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 -440 0 0 {name=CWDOV model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1000 -470 0 1 {name=l27 sig_type=std_logic lab=DOV}
 C {lab_pin.sym} 1000 -410 0 1 {name=l28 sig_type=std_logic lab=VSS}
@@ -132,7 +133,7 @@ C {lab_pin.sym} 1220 -410 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -440 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=MOV1P
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -143,8 +144,9 @@ C {lab_pin.sym} 1180 -560 0 0 {name=l34 sig_type=std_logic lab=DOV}
 C {lab_pin.sym} 1220 -530 0 1 {name=l35 sig_type=std_logic lab=OVN}
 C {lab_pin.sym} 1220 -560 0 1 {name=l36 sig_type=std_logic lab=VRAIL}
 T {No capacitor from OVN to the rail: on a falling rail it held OVN
-below VSS and VG_OV on for 250 ns at ss_cold. Minimum-length
-devices load DOV least and cut the ss_cold turn-off to about 110 ns.} 1150 -720 0 0 0.2 0.2 {}
+below VSS and VG_OV on for 250 ns at ss_cold. Minimum-size
+devices load DOV least. At ss_cold OVN rises only once DOV is
+about 0.5 V under the rail, which sets most of the turn-off delay.} 1150 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -440 0 0 {name=MDRVN
 l=0.13u
 w=0.5u
@@ -158,8 +160,8 @@ C {lab_pin.sym} 1580 -440 0 0 {name=l38 sig_type=std_logic lab=OVN}
 C {lab_pin.sym} 1620 -410 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 -440 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -560 0 0 {name=MDRVP
-l=0.5u
-w=0.5u
+l=0.3u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
