@@ -132,7 +132,7 @@ C {lab_pin.sym} 1180 -440 0 0 {name=l30 sig_type=std_logic lab=DOV}
 C {lab_pin.sym} 1220 -410 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -440 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=MOV1P
-l=0.13u
+l=0.3u
 w=0.15u
 ng=1
 m=1
@@ -146,7 +146,9 @@ C {lab_pin.sym} 1220 -560 0 1 {name=l36 sig_type=std_logic lab=VRAIL}
 T {No capacitor from OVN to the rail: on a falling rail it held OVN
 below VSS and VG_OV on for 250 ns at ss_cold. Minimum-size
 devices load DOV least. At ss_cold OVN rises only once DOV is
-about 0.5 V under the rail, which sets most of the turn-off delay.} 1150 -720 0 0 0.2 0.2 {}
+about 0.5 V under the rail, which sets most of the turn-off delay.
+MOV1P is at L = 0.3u because its threshold is lower there than at
+minimum length, which cut that delay by 12 ns.} 1150 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -440 0 0 {name=MDRVN
 l=0.13u
 w=0.5u
