@@ -348,7 +348,18 @@ that sets the tap on a fast ramp cannot follow. The lower arm is rhigh alone
 (clamp_trip ramp_lead_mv: -38.6, -75.2 and -6.8 mV at tt, ss_cold and
 ff_hot). Sharing charge from a second sense pair onto DOV to speed the
 release turned VG_OV off again right after the trip, and a separate release
-comparator flipped near the trip, so the ss_cold release still takes 107 ns.
+comparator flipped near the trip, so the ss_cold release still took 107 ns.
+
+9.22 OVN inverter limits the release
+------------------------------------
+A waveform at ss_cold showed DOV falling soon after the rail passed the
+release, with OVN held near 0 V until DOV was about 0.5 V under the rail,
+where MOV1P turns on. A smaller MSWOV couples less of the falling rail into
+OVN, a smaller MDRVP loads it less, and MOV1P at 0.15/0.3 um has a lower
+threshold and less gate load, so the release at ss_cold takes 82 ns. Wider or
+longer inverter devices, a shorter sense pair and an rppd part in the upper
+arm all made it slower. Separate NMOS and PMOS taps would give more gain but
+move the trip by about 0.15 V over temperature.
 
 9.17 Gate current misread
 -------------------------
