@@ -408,3 +408,18 @@ the pull 6.7 nA into OUT1. The offset was -3.48 mV and the ff_hot set point
 extra leakage raised the ff_hot first-stage gain and cut the phase margin
 at 0 dBm and 10 uA from 53.8 to 46.9 degrees. RNULL went from 112 to 120 um
 to bring the ff_hot crossover at 0 dBm and 1 uA from 197 to 204 kHz.
+
+9.23 Fine control sweep found the held state
+--------------------------------------------
+At TRIM=0 the set point at tt (0.653 V) lies below the hold's release
+(0.684 V). The fine DC sweep of the control chain started there, and its
+operating point landed in the held state with VG_REG at VSS, so the bench
+found no output edge. The coarse sweep, which starts at 1.00 V, stays
+released by continuation, so the fine sweeps now take every node from it as
+a nodeset (regulate_code0 at tt, -10 dBm: 0.6549 V on the first run).
+
+9.24 Clamp levels run stopped at ss_cold
+----------------------------------------
+The start-up bench's slow ramp for the static trip ran without a maximum
+step and stopped with a time step too small on the overvoltage tap at
+ss_cold. It now has the 50 ns maximum step of clamp_trip's own ramp.

@@ -42,7 +42,7 @@ def bench_control_current(bench):
     code = railbench.trim_search(bench, target=target, temp=None)
     sweep = bench.control_sweep(code, 0.60, 1.00, 0.0025, None, "ctrlcoarse")
     low, high = sweep.active_range()
-    fine = bench.control_sweep(code, low, high, (high - low) / 400, None, "ctrlfine")
+    fine = bench.control_sweep(code, low, high, (high - low) / 400, None, "ctrlfine", guide=sweep)
     rail = fine.rail_for_output(0.4)
     body = control_deck(code, rail, released_nodeset()) + f"""
 vrail  vrail 0 {rail:.7f}

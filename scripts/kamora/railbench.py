@@ -82,11 +82,15 @@ class Bench:
     # -------------------------------------------------------------------------
     # Control chain DC sweep
     # -------------------------------------------------------------------------
-    def control_sweep(self, code, start, stop, step, temp=None, name="control", gate_ua=0.0):
+    def control_sweep(self, code, start, stop, step, temp=None, name="control", gate_ua=0.0, guide=None):
+        """DC sweep of the control chain from stop down to start. A fine sweep
+        that starts below the hold's release level can find the held state,
+        so it takes every node from the coarse sweep (guide) as a nodeset."""
         bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
         trims = "\n".join(f"etrim{4 - index} t{4 - index} 0 vrail 0 {bit}" for index, bit in enumerate(bits))
         nodes = self.control_nodes()
-        nodeset = " ".join(f"v({node})={value}" for node, value in RELEASED.items())
+        guided = RELEASED if guide is None else guide.nodes_at(stop)
+        nodeset = " ".join(f"v({node})={value:.6g}" for node, value in guided.items())
         body = f"""
 xamp   vfb vref vg_reg nbias vrail 0 error_amp
 xref   vrail 0 vref nbias ref_ok reference
@@ -174,7 +178,7 @@ wrdata rect.txt {' '.join(probes)}
     def settled_state(self, code, pin_dbm, iload_ua, temp=None):
         control = self.control_sweep(code, 0.60, 1.00, 0.0025, temp, "control")
         low, high = control.active_range()
-        control = self.control_sweep(code, low, high, (high - low) / 200, temp, "controlfine")
+        control = self.control_sweep(code, low, high, (high - low) / 200, temp, "controlfine", guide=control)
         grid_rail = control.rail_for_output(control.mid())
         rows, gates, start = [], {}, None
         for vg in VG_GRID:
@@ -199,7 +203,8 @@ wrdata rect.txt {' '.join(probes)}
             # amplifier's output stage supplies. Without it in the table the
             # preset output stage is out of balance by that current.
             gate = gates[min(gates, key=lambda vg: abs(vg - state["vg_reg_v"]))]
-            control = self.control_sweep(code, low, high, (high - low) / 200, temp, "controlgate", gate_ua=gate)
+            control = self.control_sweep(code, low, high, (high - low) / 200, temp, "controlgate", gate_ua=gate,
+                                         guide=control)
             state = self.solve(control, rows, iload_ua)
             state["gate_ua"] = gate
         state["control"] = control
