@@ -154,8 +154,8 @@ allows, so no other loop structure needed a review of its own.
      - A 30 kHz zero and a first stage slewing at 4 mV/us gave 12 to 34 us
        of recovery. Serious.
      - Faster two-stage loop (zero near a third of crossover, output pole
-       above the strongest crossover) and a slew boost that acts beyond a
-       dead zone of about 15 mV (rise) and 45 mV (fall) at the input.
+       above the strongest crossover) and a slew boost that acts once the
+       input pair's currents split beyond 3:2, in both directions.
      - ``loop_ac`` at every corner; ``amp_block`` ramp rows; ``make steps``
        (section 6 of the README).
    * - C4
@@ -195,8 +195,9 @@ allows, so no other loop structure needed a review of its own.
      - ``make steps``.
    * - P2
      - A 300 kHz crossover lets a step down re-arm the hold. Serious.
-     - Crossover of 350 kHz to 1.3 MHz over the operating points with the
-       fall boost, and re-arm checked in the step runs.
+     - Crossover of 205 kHz to 1.29 MHz over the operating points and
+       corners, with the fall boost; re-arm checked in the step runs (never
+       re-armed, lowest rail 0.618 V at 10 uA).
      - ``make steps`` prints ``hold_rearmed``.
    * - P3
      - The fast loop does not fit 1.6 uA. Serious.
