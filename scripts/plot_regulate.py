@@ -1,5 +1,5 @@
 # =============================================================================
-# plot_regulate.py  rail and VG_REG of the accepted regulate runs
+# plot_regulate.py  rail and VG_REG of the regulate runs at tt
 # =============================================================================
 # Reads the run folders that signoff leaves under build/signoff/NAME/spec/regulate
 # and writes doc/regulate_tt.png. Run with: make plots
@@ -30,7 +30,8 @@ def main(report=Path("build/signoff/kamora/spec/regulate"), out=Path("doc/regula
         folder = report / f"tt_iload_ua_{load}_pin_dbm_{pin}"
         table = spicerun.read_table(last_run(folder))
         time = [value * 1e9 for value in table["time"]]
-        label = f"{pin} dBm, {load} uA"
+        accepted = "rail_v =" in (folder / "command.log").read_text()
+        label = f"{pin} dBm, {load} uA" + ("" if accepted else ", last restart, not accepted")
         rail_axis.plot(time, table["v(vrail)"], linewidth=0.6, label=label)
         gate_axis.plot(time, table["v(xdut.vg_reg)"], linewidth=0.6, label=label)
     rail_axis.axvspan(200 / 0.915, 300 / 0.915, color="0.9")
@@ -38,7 +39,7 @@ def main(report=Path("build/signoff/kamora/spec/regulate"), out=Path("doc/regula
     gate_axis.set_ylabel("VG_REG (V)")
     gate_axis.set_xlabel("time (ns)")
     rail_axis.legend(fontsize=7, ncol=2)
-    rail_axis.set_title("Accepted regulate runs at tt, schematic (grey: read window)", fontsize=9)
+    rail_axis.set_title("Regulate runs at tt, schematic (grey: read window)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kamora import spicerun  # noqa: E402
 from kamora.transient import STEP_BEFORE, STEP_CASES  # noqa: E402
 
-START_POINTS = [("-10.0", "10.0", "-10 dBm, 10 uA"), ("0.0", "1.0", "0 dBm, 1 uA")]
+START_POINTS = [("-10", "10", "-10 dBm, 10 uA"), ("0", "1", "0 dBm, 1 uA")]
 
 
 def only_run(folder, pattern):
