@@ -43,44 +43,131 @@ TRIM0.
 ## 2. Results
 
 The table gives the figures of the specification's rows from the schematic,
-made by `signoff run signoff/kamora.toml` on this machine (run of 2026-12-22).
-Every figure is a transistor-level schematic simulation. No layout is drawn
-yet, so none is from an extracted netlist, and the model rows have no model
-yet. `signoff/pending` lists each row that is not met, with its figure.
+made by `signoff run signoff/kamora.toml` on this machine (run of
+2026-12-23). Every figure is a transistor-level schematic simulation. No
+layout is drawn yet, so none is from an extracted netlist, and the model
+rows have no model yet. `signoff/pending` lists each row that is not met,
+with its figure. The margin is the distance from the worst figure to the
+limit.
 
-| Row                     | Limit                | Figure (worst, range)                          | Status  |
-|-------------------------|----------------------|------------------------------------------------|---------|
-| regulation_typical      | 0.76 to 0.84 V       | 0.7765 V; 0.7765 to 0.7950 V over 4 points     | met     |
-| regulation              | 0.704 to 0.896 V     | 0.7205 to 0.8846 V; 4 of 12 points unsettled   | pending |
-| rail_trimmed_low, _high | 0.76 to 0.84 V       | 0.7798 to 0.8293 V; 11 of 24 points unsettled  | pending |
-| setpoint                | 0.704 to 0.896 V     | 0.8949 V at ss_cold; 0.7267 to 0.8949 V        | met     |
-| setpoint_mismatch       | 0.704 to 0.896 V     | 0.7578 V; 0.7578 to 0.8146 V over 30 seeds     | met     |
-| trim_span_down          | 14 % or more         | 17.5 %                                         | met     |
-| trim_span_up            | 14 % or more         | 16.6 %                                         | met     |
-| sensitivity             | 10 uA or more        | 22.8 uA at ss_cold; 22.8 to 34.1 uA            | met     |
-| overvoltage             | 1.32 V or less       | 1.20 V (the preset), both starts               | met     |
-| control_current         | 3 uA or less         | 1.17 uA at tt                                  | met     |
-| phase_margin            | 45 deg or more       | 78.1 deg; 78.1 to 102.1 deg over 12 points     | met     |
-| reference_start         | 5 us or less         | 2.27 us at ss_cold                             | met     |
-| amplifier_start         | 5 us or less         | 2.24 us at ss_cold                             | met     |
-| sensitivity_stretch     | 10 uA at -13 dBm     | 16.9 uA at tt                                  | met     |
-| efficiency_stretch      | 30 % or more         | 30.6 % at tt                                   | met     |
-| model and logic rows    | see the limits file  | not built                                      | pending |
+| Row                     | Limit            | Worst figure, corner                  | Margin   | Status  |
+|-------------------------|------------------|---------------------------------------|----------|---------|
+| regulation_typical      | 0.76 to 0.84 V   | 0.7878 to 0.7896 V, 3 of 4 points     | 27.8 mV  | pending |
+| regulation              | 0.704 to 0.896 V | 0.8965 V, ss_cold; 8 of 12 points     | -0.5 mV  | pending |
+| rail_trimmed_low, _high | 0.76 to 0.84 V   | 0.7982 to 0.8235 V; 16 of 24 points   | 16.5 mV  | pending |
+| setpoint                | 0.704 to 0.896 V | 0.7060 V, ff_hot (0.8938 V, ss_cold)  | 2.0 mV   | met     |
+| setpoint_mismatch       | 0.704 to 0.896 V | 0.7317 V, tt, 30 seeds                | 27.7 mV  | met     |
+| trim_span_down          | 14 % or more     | 16.8 %, ss_cold                       | 2.8 %    | met     |
+| trim_span_up            | 14 % or more     | 15.8 %, ss_cold                       | 1.8 %    | met     |
+| sensitivity             | 10 uA or more    | 22.1 uA, ss_cold                      | 12.1 uA  | met     |
+| overvoltage             | 1.32 V or less   | 1.20 V (the preset), both starts      | 0.12 V   | met     |
+| control_current         | 3 uA or less     | 2.47 uA, tt                           | 0.53 uA  | met     |
+| phase_margin            | 45 deg or more   | 46.8 deg, ss_cold, 0 dBm, 10 uA       | 1.8 deg  | met     |
+| reference_start         | 5 us or less     | 2.21 us, ss_cold                      | 2.79 us  | met     |
+| amplifier_start         | 5 us or less     | 2.23 us, ss_cold                      | 2.77 us  | met     |
+| sensitivity_stretch     | 10 uA at -13 dBm | 15.6 uA, tt                           | 5.6 uA   | met     |
+| efficiency_stretch      | 30 % or more     | 30.6 %, tt                            | 0.6 %    | met     |
+| model and logic rows    | see limits file  | not built                             |          | pending |
 
-The design review's own rows are in `signoff/kamora.toml`. Of those, the
-brown-out re-arm at ss_cold, the 200 kHz loop crossover at the weakest
-operating point (83 kHz) and the 60 dB amplifier gain (32 dB at ff_hot) are
-missed and listed in `signoff/pending`. The rail benches print the static
-model's prediction (`model_rail_v`) beside the transistor rail.
+regulation_typical was met with the earlier amplifier, whose slow loop
+settled from the model's state within the 300 cycles. With the faster loop
+the point at 0 dBm and 10 uA ends its run in the loop's settling from the
+front end's start transient. A 1000-cycle run settles at 0.7852 V.
 
-The figure below shows the four accepted regulate runs at tt from the same
-run (schematic), drawn by `make plots`. The rail is read in the grey window.
-VG_REG carries about 50 mV of carrier ripple, coupled through the shunts'
-gate capacitance, which the amplifier's output does not hold.
+The design review's own rows are in `signoff/kamora.toml`. The table below
+gives the main ones from the same run.
+
+| Row                         | Limit              | Worst figure, corner              | Status  |
+|-----------------------------|--------------------|-----------------------------------|---------|
+| amplifier_gain              | 60 dB or more      | 68.1 dB, ff_hot                   | met     |
+| amplifier_ramp_up, _down    | 100 mV/us or more  | 177 and 218 mV/us, ss_cold        | met     |
+| amplifier_current           | 2.0 uA or less, tt | 1.82 uA                           | met     |
+| loop_crossover              | 200 kHz or more    | 205 kHz, ff_hot, 0 dBm, 1 uA      | met     |
+| clamp_trip_level            | 0.92 to 1.10 V     | 0.968 to 1.075 V                  | met     |
+| clamp_trip_delay            | 50 ns or less      | 38.1 ns, ss_cold                  | met     |
+| clamp_step_on               | 25 ns or less      | 12.1 ns, tt                       | met     |
+| clamp_ramp_lead             | 0 mV or less       | -6.3 mV, ff_hot                   | met     |
+| hold_release, hold_rearm    | 0.62 to 0.70 V, 0.50 to 0.55 V | 0.655 to 0.684 V, 0.517 to 0.541 V | met |
+| brownout_rearm              | re-armed           | not at ss_cold                    | pending |
+| clamp_current               | 0.3 uA or less, tt | 0.296 uA                          | met     |
+| control_current_corners     | 3.6 uA or less     | 4.18 uA, ff_hot                   | pending |
+| regulate_end_codes_low      | 0.62 to 0.92 V     | no rail at ff_hot (sets 0.585 V)  | pending |
+| regulate_end_codes_high     | 0.62 to 0.92 V     | no rail at ss_cold (sets 1.035 V) | pending |
+
+The rail benches print the static model's prediction (`model_rail_v`)
+beside the transistor rail. The figure below shows the regulate runs at tt
+from the same run (schematic), drawn by `make plots`. The rail is read in
+the grey window. The point at 0 dBm and 10 uA is its last restart, which was
+not accepted.
 
 ![Regulate runs at tt](doc/regulate_tt.png)
 
-## 3. Use
+## 3. Start-up, steps and loop
+
+### 3.1 Start-up from an empty capacitor
+
+The `startup` bench runs the whole circuit from every node at 0 V, for 15 us
+at -10 dBm with 10 uA and for 3 us at 0 dBm with 1 uA. The rail at the end
+is given as the lowest and highest 20-cycle mean over the last 0.5 us. The
+table gives the figures of the sign-off run (schematic); the ss_cold rows
+come from the same bench run on its own after the clamp-level ramp was
+given a maximum step (runs st5, 2026-12-23).
+
+| Corner  | Input, load     | Rail at the end     | Settled (5 %) | Peak    | VG_OV on below release | Status  |
+|---------|-----------------|---------------------|---------------|---------|------------------------|---------|
+| tt      | -10 dBm, 10 uA  | 0.7864 V            | 5.89 us       | 1.102 V | 22.2 ns                | met     |
+| tt      | 0 dBm, 1 uA     | 0.838 to 0.881 V    | 1.80 us       | 1.160 V | 22.2 ns                | met     |
+| ss_cold | -10 dBm, 10 uA  | 0.869 to 0.995 V    | never         | 1.031 V | 43.1 ns                | pending |
+| ss_cold | 0 dBm, 1 uA     | 0.860 to 1.087 V    | never         | 1.105 V | 41.8 ns                | pending |
+| ff_hot  | -10 dBm, 10 uA  | 0.7059 V            | 3.04 us       | 1.004 V | 24.4 ns                | met     |
+| ff_hot  | 0 dBm, 1 uA     | 0.677 to 0.719 V    | 2.36 us       | 1.057 V | 25.0 ns                | pending |
+
+VG_OV never turned on below the corner's static trip before the rail had
+reached it. At ss_cold the untrimmed set point (0.894 V) sits on the
+overvoltage release (0.902 V), so the rail relaxes on the clamp while the
+amplifier climbs slowly near its boost's dead zone. At 0 dBm the rail is
+still settling from its overshoot at 3 us. `make startup-long` holds the tt
+case at 0 dBm for 8 us, where the rail ends at 0.793 to 0.795 V (record
+run of 2026-12-23, schematic).
+
+![Start-up at tt](doc/startup_tt.png)
+
+### 3.2 Load and input steps
+
+`make steps` runs the whole circuit at tt from the model's settled state and
+writes `doc/steps_tt.csv` and the plot below (record run of 2026-12-23,
+schematic). Recovery is the time after the step's start for the rail to stay
+within 5 % of its final mean. The aims are 4 us or less and a peak of 1.32 V
+or less.
+
+| Case                              | Rail before | Recovery | Peak    | Lowest  | Hold re-armed |
+|-----------------------------------|-------------|----------|---------|---------|---------------|
+| -10 dBm, load 1 to 10 uA          | 0.788 V     | 1.18 us  | 0.790 V | 0.733 V | no            |
+| -10 dBm, load 10 to 1 uA          | 0.786 V     | 1.18 us  | 0.835 V | 0.786 V | no            |
+| 1 uA, input -10 to 0 dBm          | 0.788 V     | never    | 0.955 V | 0.681 V | no            |
+| 1 uA, input 0 to -10 dBm          | 0.784 V     | 3.77 us  | 0.791 V | 0.681 V | no            |
+| 10 uA, input -10 to 0 dBm         | 0.786 V     | 1.23 us  | 0.975 V | 0.753 V | no            |
+| 10 uA, input 0 to -10 dBm         | 0.785 V     | 2.57 us  | 0.793 V | 0.618 V | no            |
+
+The input step up at 1 uA misses: the rail overshoots to 0.955 V and falls
+at the load's 20 mV/us, the amplifier winds VG_REG up over the descent, and
+the rail then undershoots to 0.681 V and is still returning after 5.2 us.
+The input steps down ring at about 1.4 MHz before they settle.
+
+![Steps at tt](doc/steps_tt.png)
+
+### 3.3 Loop
+
+`loop_ac` runs at every corner, at -10 and 0 dBm and 1 and 10 uA. The front
+end is linearised from block runs there: the plant is the rectifier's
+output current per volt of VG_REG and its output resistance at the operating
+point, from runs with the rail and the gate held. Over the twelve points the
+phase margin is 46.8 to 74.2 degrees and the crossover 205 kHz to 1.29 MHz
+(sign-off run of 2026-12-23). The built loop is the plan's two-stage Miller
+loop, with a slew boost that adds current once the input pair's currents
+split beyond 3:2.
+
+## 4. Use
 
 Two commands do all of the set-up and work, from the project's root. The
 first builds the netlists and the model and runs the whole circuit at the
@@ -99,21 +186,24 @@ SG13G2 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`. Only a
 `signoff run` that ends in SIGNOFF PASS is signed off. `.ci/run` installs
 what is missing and runs `make test`.
 
-## 4. Run times
+## 5. Run times
 
-CPU times were measured on this machine with one ngspice thread.
+CPU times were measured on this machine with one ngspice thread, while
+other runs shared the cores.
 
-| Run                                                         | CPU time        |
-|-------------------------------------------------------------|-----------------|
-| Whole circuit, 300 carrier cycles (regulate, tt)             | 24.5 s          |
-| Rectifier block run, 150 cycles with the rail held          | 3.1 s           |
-| One regulate point with the static model and restarts       | 82 to 151 s     |
-| `signoff run signoff/kamora.toml`, 8 cores                  | 16.0 min wall, 113 min CPU |
+| Run                                                          | CPU time                    |
+|--------------------------------------------------------------|-----------------------------|
+| One regulate point that settles on its first run, tt         | 44 to 70 s                  |
+| One regulate point with three restarts, tt                   | 182 to 198 s                |
+| Start-up, 15 us at -10 dBm and 10 uA                         | 1237 to 1291 s              |
+| Start-up, 3 us at 0 dBm and 1 uA                             | 216 to 379 s                |
+| One step run, 6 us with its settled state (`make steps`)     | about 600 s (3576 s for six) |
+| `signoff run signoff/kamora.toml`, 8 cores                   | 33.2 min wall, 145 min CPU  |
 
-The whole `.ci/run` took 14.6 minutes of wall time on 8 cores in a fresh clone. The budgets are 90 s for a
-whole-circuit run and 30 minutes for CI.
+The start-up runs at -10 dBm are the longest, and sign-off reaches them only
+after the specification's benches, so they set the wall time. CI_TIME_LINE
 
-## 5. Layout of the project
+## 6. Layout of the project
 
 | Folder      | Contents                                                        |
 |-------------|-----------------------------------------------------------------|
