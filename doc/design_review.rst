@@ -142,8 +142,9 @@ allows, so no other loop structure needed a review of its own.
      - Compensated overvoltage and rail taps, every latch starting in its
        hold state from 0 V, and the hold kept until REF_OK and the release
        level.
-     - ``startup`` at every corner, both conditions; the zero-start rows of
-       ``startup_levels`` at 0.1, 1 and 4 V/us.
+     - ``startup`` at every corner, both conditions (the rail's window is
+       still missed at ss_cold and at ff_hot, 0 dBm); the zero-start rows
+       of ``startup_levels`` at 0.1, 1 and 4 V/us.
    * - C2
      - The armed overvoltage run left the storage capacitors empty, so a
        clamp with its driver cut still passed. Serious.
@@ -157,7 +158,7 @@ allows, so no other loop structure needed a review of its own.
        above the strongest crossover) and a slew boost that acts once the
        input pair's currents split beyond 3:2, in both directions.
      - ``loop_ac`` at every corner; ``amp_block`` ramp rows; ``make steps``
-       (section 6 of the README).
+       (section 3.2 of the README).
    * - C4
      - 40 mV of gate ripple at twice the carrier in the whole circuit,
        none in the block runs. Serious.
@@ -169,7 +170,7 @@ allows, so no other loop structure needed a review of its own.
        Minor.
      - Acceptance by net current within 1 uA and Miller drift within 4 mV,
        projected drift printed only; restarts re-solve the model with the
-       net current as extra load, at most three times.
+       net current as a correction, at most three times.
      - ``tests/test_settle.py``; rail benches print both figures.
    * - C6
      - Gain 42 dB at ff_hot with the input pair in triode. Serious.
