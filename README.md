@@ -186,6 +186,11 @@ SG13G2 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`. Only a
 `signoff run` that ends in SIGNOFF PASS is signed off. `.ci/run` installs
 what is missing and runs `make test`.
 
+Records too long for sign-off are make targets, and their figures are
+written into this README, failures too: `make steps` (load and input steps
+at tt, about 20 minutes on 3 cores) and `make startup-long` (the 0 dBm
+start-up held for 8 us at tt, about 15 minutes).
+
 ## 5. Run times
 
 CPU times were measured on this machine with one ngspice thread, while
