@@ -350,7 +350,7 @@ ff_hot). Sharing charge from a second sense pair onto DOV to speed the
 release turned VG_OV off again right after the trip, and a separate release
 comparator flipped near the trip, so the ss_cold release still took 107 ns.
 
-9.22 OVN inverter limits the release
+9.17 OVN inverter limits the release
 ------------------------------------
 A waveform at ss_cold showed DOV falling soon after the rail passed the
 release, with OVN held near 0 V until DOV was about 0.5 V under the rail,
@@ -361,7 +361,7 @@ longer inverter devices, a shorter sense pair and an rppd part in the upper
 arm all made it slower. Separate NMOS and PMOS taps would give more gain but
 move the trip by about 0.15 V over temperature.
 
-9.17 Gate current misread
+9.18 Gate current misread
 -------------------------
 A plain mean of VG_REG less the filtered gate over a transient's uneven time
 steps showed 3 to 5 mV across the gate resistor, which read as about 100 nA
@@ -369,7 +369,7 @@ of carrier-driven gate current. Weighted by time it is about zero, and a
 front-end run with the gate driven from a source gives under 3.2 nA at
 0 dBm from 0 to 0.6 V at tt and ss_cold. Averages are taken over time.
 
-9.18 Start-up at ss_cold cycles on the clamp
+9.19 Start-up at ss_cold cycles on the clamp
 --------------------------------------------
 At ss_cold the overvoltage band (trip 0.966 V, release 0.899 V) sits on the
 0.894 V untrimmed set point, so after the hand-over the amplifier sees only
@@ -378,7 +378,7 @@ about 50 mV/us and the rail relaxes between 0.86 and 1.06 V on the clamp
 until the end of the 3 us run. A push four to eight times larger either did
 not settle, ended 13 mV high, or added 12 mV of offset.
 
-9.19 Windup after the start-up overshoot
+9.20 Windup after the start-up overshoot
 ----------------------------------------
 At tt, 0 dBm and 1 uA the rail overshoots to 1.0 V, and with the input fully
 cut it falls at the load's 20 mV/us. The amplifier integrates the error
@@ -386,7 +386,7 @@ over the whole descent and takes VG_REG to 0.87 V against about 0.52 V
 needed, so a 6 us run leaves the rail at 0.65 V, though the 3 us start-up
 row is met while the rail passes through the window.
 
-9.20 Slew boost on the first stage
+9.21 Slew boost on the first stage
 ----------------------------------
 An NMOS pull-down on OUT1 idled with its gate 28 mV above VSS and leaked
 4 to 8 nA a device at ff_hot, for -27 mV of offset. Every push is a PMOS
@@ -398,7 +398,7 @@ level-to-level read counted the step across RNULL, which is given back when
 the boost stops, so amp_block reads the ramp across CMILLER. A 2:1 rise
 threshold let the start-up rail ring back to 1.04 V at tt.
 
-9.21 Boost leakage moved the set point at ff_hot
+9.22 Boost leakage moved the set point at ff_hot
 ------------------------------------------------
 With a 4:3 rise split and a 2:1 fall split, RISE idled 77 mV and FALL 43 mV
 below the rail, so at ff_hot the push leaked 16.0 nA into the mirror and
