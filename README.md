@@ -206,7 +206,9 @@ other runs shared the cores.
 | `signoff run signoff/kamora.toml`, 8 cores                   | 33.2 min wall, 145 min CPU  |
 
 The start-up runs at -10 dBm are the longest, and sign-off reaches them only
-after the specification's benches, so they set the wall time. CI_TIME_LINE
+after the specification's benches, so they set the wall time. The whole `.ci/run` took 34.4 minutes of wall time
+on 8 cores in a fresh clone with an empty HOME (2026-12-23), over the
+30-minute aim.
 
 ## 6. Layout of the project
 
