@@ -109,9 +109,9 @@ not accepted.
 The `startup` bench runs the whole circuit from every node at 0 V, for 15 us
 at -10 dBm with 10 uA and for 3 us at 0 dBm with 1 uA. The rail at the end
 is given as the lowest and highest 20-cycle mean over the last 0.5 us. The
-table gives the figures of the sign-off run (schematic); the ss_cold rows
-come from the same bench run on its own after the clamp-level ramp was
-given a maximum step (runs st5, 2026-12-23).
+table gives the figures of the sign-off run (schematic). The ss_cold rows
+come from the fresh-clone CI run of the same day, after the clamp-level ramp
+was given a maximum step; the other rows are the same in both runs.
 
 | Corner  | Input, load     | Rail at the end     | Settled (5 %) | Peak    | VG_OV on below release | Status  |
 |---------|-----------------|---------------------|---------------|---------|------------------------|---------|
