@@ -72,7 +72,8 @@ limit.
 regulation_typical was met with the earlier amplifier, whose slow loop
 settled from the model's state within the 300 cycles. With the faster loop
 the point at 0 dBm and 10 uA ends its run in the loop's settling from the
-front end's start transient. A 1000-cycle run settles at 0.7852 V.
+front end's start transient. The same point run for 1000 cycles, outside the
+benches, settles on its first run at 0.7863 V with 0.06 uA of net current.
 
 The design review's own rows are in `signoff/kamora.toml`. The table below
 gives the main ones from the same run.
