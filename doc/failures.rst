@@ -423,3 +423,27 @@ a nodeset (regulate_code0 at tt, -10 dBm: 0.6549 V on the first run).
 The start-up bench's slow ramp for the static trip ran without a maximum
 step and stopped with a time step too small on the overvoltage tap at
 ss_cold. It now has the 50 ns maximum step of clamp_trip's own ramp.
+
+9.25 Carrier turn-on pulled VG_REG at the start of rail runs
+------------------------------------------------------------
+At tt, 0 dBm, 10 uA the 300-cycle run ended at -1.63 uA of net current on
+every restart. A 40-cycle probe of the first run showed the cause: the
+shunt gate started at VG_REG from the operating point without the carrier,
+and in its first cycle the carrier moved its average down by 14 mV (the
+gate capacitance is non-linear under the RF swing). The charge came out of
+VG_REG through the gate resistor, VG_REG fell 5.7 mV, the rail rose 7 mV in
+100 ns, and the Miller zero's 1.7 us time constant (RNULL times CMILLER)
+left the loop settling at the end of the run. The block run now returns the
+gate's read-window average less the step it takes over its first five
+cycles, with the gate always starting from the operating point in block
+runs, and the rail runs preset the gate there. The tt point then settles on
+its first run at 0.7869 V, and ff_hot -10 dBm 1 uA, ff_hot 0 dBm 1 uA and
+ss_cold 0 dBm 10 uA settle within two restarts (single-point runs with
+signoff sim). Three variants did worse and were dropped: block runs chained
+from the last row's gate (ff_hot -10 dBm 1 uA lost: a gate preset 0.2 V off
+its row relaxed through the read and spoiled the rectifier table), the step
+over one cycle stored as an offset from VG_REG, and five cycles as an
+offset (both lost tt 0 dBm 10 uA). A gate held through 10 kOhm for 30
+cycles still dipped 14 mV at the start. The outcome moves by about 1.5 uA
+for 10 mV of gate preset, so the 300-cycle read stays close to the loop's
+tail at 0 dBm.

@@ -113,3 +113,45 @@ def test_secant_of_the_wrong_sign_is_not_followed():
 
 def test_model_load_never_below_zero():
     assert railbench.next_correction([(0.0, 20.0)], 1) == pytest.approx(-1.0)
+
+
+# -----------------------------------------------------------------------------
+# Shunt gate preset from a block run
+# -----------------------------------------------------------------------------
+
+def gate_trace(step, settled=0.49, start=0.51, cycles=150):
+    """Gate preset at start, stepping by step in its first cycle, then
+    relaxing to settled with the carrier's ripple on top."""
+    times = [index * PERIOD / 40 for index in range(cycles * 40 + 1)]
+    trace = []
+    for time in times:
+        relax = math.exp(-time / (20 * PERIOD))
+        level = settled + (start + step - settled) * relax if time > 0 else start
+        trace.append(level + 0.003 * math.sin(2 * math.pi * time / PERIOD))
+    return times, trace
+
+
+def read_window(times):
+    return times[-1] - railbench.BLOCK_READ * PERIOD, times[-1]
+
+
+def test_gate_preset_adds_back_the_turn_on_step():
+    times, trace = gate_trace(-0.016)
+    preset = railbench.gate_preset(times, trace, *read_window(times))
+    first = railbench.measure.average(times, trace, 0, railbench.TURN_ON_CYCLES * PERIOD)
+    # settled level plus the drop seen over the turn-on window
+    assert preset == pytest.approx(0.49 + (0.51 - first), abs=2e-4)
+    assert preset > 0.49 + 0.008
+
+
+def test_gate_preset_follows_the_step_sign():
+    times, down = gate_trace(-0.016)
+    _, up = gate_trace(+0.016, start=0.47)
+    assert railbench.gate_preset(times, down, *read_window(times)) > 0.49
+    assert railbench.gate_preset(times, up, *read_window(times)) < 0.49
+
+
+def test_gate_preset_refuses_a_short_trace():
+    times, trace = gate_trace(-0.016, cycles=4)
+    with pytest.raises(railbench.MeasureFailure):
+        railbench.gate_preset(times, trace, times[0], times[-1])

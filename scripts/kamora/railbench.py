@@ -20,6 +20,7 @@ READ_CYCLES   = 100
 RIPPLE_CYCLES = 10
 BLOCK_CYCLES  = 150
 BLOCK_READ    = 50
+TURN_ON_CYCLES = 5          # carrier cycles in which the shunt gates take their charge
 STORE_PF      = 50.0
 LOOP_TAU      = 1.6e-6      # slowest loop time constant of the plan
 NET_LIMIT_UA  = 1.0
@@ -79,6 +80,9 @@ class Bench:
     def pump_nodes(self):
         return [f"xrect.{node}" for node in spicerun.internal_nodes(self.circuits, "rectifier")]
 
+    def gate_nodes(self):
+        return [f"xshunt.{node}" for node in spicerun.internal_nodes(self.circuits, "shunt_array")]
+
     # -------------------------------------------------------------------------
     # Control chain DC sweep
     # -------------------------------------------------------------------------
@@ -128,13 +132,22 @@ wrdata {name}.txt i(vrail) {' '.join(f'v({node})' for node in nodes)}
         The end state holds each pump node at the last time point, then the
         average of each RF input over the read window. The carrier lifts the
         RF inputs' common mode by about 0.1 V, which a start from the DC
-        operating point would couple into the shunt gates."""
+        operating point would couple into the shunt gates. Last come the
+        shunt's gate nodes: their read-window average less the step that the
+        carrier couples into them over its first TURN_ON_CYCLES cycles, so
+        that a run preset there starts near the gate charge it holds under
+        the carrier."""
         pumps = self.pump_nodes()
+        gates = self.gate_nodes()
         ic = ""
         if start:
-            ic = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in self.front_presets("xfront.", start).items())
+            # the gates start from the operating point, so that their turn-on
+            # step is read from the same start in every block run
+            presets = self.front_presets("xfront.", start, gates=False)
+            ic = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets.items())
         stop = cycles * PERIOD
-        probes = ["i(vrail)", "i(vg)"] + [f"v(xfront.{node})" for node in pumps] + [f"v({node})" for node in RF_NODES]
+        probes = ["i(vrail)", "i(vg)"] + [f"v(xfront.{node})" for node in pumps + gates]
+        probes += [f"v({node})" for node in RF_NODES]
         body = f"""
 xfront rfp rfn vrail 0 vg vgov kamora_front
 xsrc   rfp rfn env dipole pin_dbm={pin_dbm}
@@ -160,16 +173,20 @@ wrdata rect.txt {' '.join(probes)}
         gate = -measure.average(time, table["i(vg)"], start_read, stop) * 1e6
         end = [table[f"v(xfront.{node})"][-1] for node in pumps]
         end += [measure.average(time, table[f"v({node})"], start_read, stop) for node in RF_NODES]
+        end += [gate_preset(time, table[f"v(xfront.{node})"], start_read, stop) for node in gates]
         return iout, end, gate
 
-    def front_presets(self, prefix, values):
+    def front_presets(self, prefix, values, gates=True):
         """.ic node names for an end state of rectifier_run; the RF inputs
         are top-level nets in every deck."""
-        pumps = self.pump_nodes()
-        if len(values) != len(pumps) + len(RF_NODES):
-            raise MeasureFailure(f"a front-end state needs {len(pumps) + len(RF_NODES)} values, not {len(values)}")
+        pumps, shunt = self.pump_nodes(), self.gate_nodes()
+        if len(values) != len(pumps) + len(RF_NODES) + len(shunt):
+            raise MeasureFailure(f"a front-end state needs {len(pumps) + len(RF_NODES) + len(shunt)} values, "
+                                 f"not {len(values)}")
         found = {f"{prefix}{node}": value for node, value in zip(pumps, values)}
-        found |= dict(zip(RF_NODES, values[len(pumps):]))
+        found |= dict(zip(RF_NODES, values[len(pumps):len(pumps) + len(RF_NODES)]))
+        if gates:
+            found |= {f"{prefix}{node}": value for node, value in zip(shunt, values[len(pumps) + len(RF_NODES):])}
         return found
 
     # -------------------------------------------------------------------------
@@ -326,6 +343,15 @@ print integ
             if abs(figures["net_ua"]) <= 2 * NET_LIMIT_UA:
                 offset = max(min(offset + 0.4 * figures["rail_error_mv"] * 1e-3, 0.03), -0.03)
         return None, RESTARTS
+
+
+def gate_preset(time, trace, start_read, stop):
+    """Preset for a shunt gate node: its read-window average less the step
+    that the carrier couples into it over its first TURN_ON_CYCLES cycles."""
+    if len(time) < 2 or time[-1] - time[0] < TURN_ON_CYCLES * PERIOD or start_read < time[0] + TURN_ON_CYCLES * PERIOD:
+        raise MeasureFailure("a gate trace shorter than its turn-on and read windows")
+    turn_on = measure.average(time, trace, time[0], time[0] + TURN_ON_CYCLES * PERIOD) - trace[0]
+    return measure.average(time, trace, start_read, stop) - turn_on
 
 
 def next_correction(tried, iload_ua):
