@@ -447,3 +447,25 @@ offset (both lost tt 0 dBm 10 uA). A gate held through 10 kOhm for 30
 cycles still dipped 14 mV at the start. The outcome moves by about 1.5 uA
 for 10 mV of gate preset, so the 300-cycle read stays close to the loop's
 tail at 0 dBm.
+
+9.26 Control current at ff_hot against the weakest loop crossover
+-----------------------------------------------------------------
+control_current_corners reads 4.18 uA at ff_hot (3.6 uA row). A split with
+one source a block (control_current deck at ff_hot, 0.821 V) gave amplifier
+2.85, clamp 0.80, reference 0.30 and divider 0.22 uA; in the clamp, the
+overvoltage sense pair carries 0.64 uA (0.22 at tt, 0.02 at ss_cold), and in
+the amplifier the output stage 1.52 uA. Attempts, each run with signoff sim:
+(1) output stage 40u to 30u: 3.84 uA, but the ss_cold phase margin at 0 dBm
+and 10 uA fell to 44.2 degrees, and a larger RNULL only raised the
+crossover (33.9 degrees at 150u); (2) sense pair narrowed (MSENSEP 0.3u,
+MSENSEN 0.15u/5.78u, tap re-centred): 3.79 uA, ss_cold trip delay 48 ns;
+with (3) the boost's branches halved (copies 0.25u/2u, one source device,
+three sink devices, 0.15u diodes) 3.60 uA, ss_cold rise ramp 130 mV/us;
+copies of 0.25u/4u gave 3.55 uA but a 105 mV/us rise. A narrower output
+bias mirror (1u/4u over 0.25u/4u) raised the current to 4.04 uA. (2) with
+(3) cut the ff_hot plant at 0 dBm and 1 uA from -146 to -83 uA/V (less
+control current leaves less delivered current) and the loop crossover
+there from 205 to 133 kHz, under its 200 kHz row; (3) alone gave 170 kHz.
+The design is left as it was: the two rows meet only with a loop whose
+crossover does not fall with the plant, which the plan's output stage
+biased in proportion to the plant would give.
