@@ -170,7 +170,9 @@ allows, so no other loop structure needed a review of its own.
        Minor.
      - Acceptance by net current within 1 uA and Miller drift within 4 mV,
        projected drift printed only; restarts re-solve the model with the
-       net current as a correction, at most three times.
+       net current as a correction, at most three times. The shunt gate is
+       preset with the charge it holds under the carrier, read from the
+       block runs (``doc/failures.rst`` 9.25).
      - ``tests/test_settle.py``; rail benches print both figures.
    * - C6
      - Gain 42 dB at ff_hot with the input pair in triode. Serious.

@@ -422,7 +422,9 @@ a nodeset (regulate_code0 at tt, -10 dBm: 0.6549 V on the first run).
 ----------------------------------------
 The start-up bench's slow ramp for the static trip ran without a maximum
 step and stopped with a time step too small on the overvoltage tap at
-ss_cold. It now has the 50 ns maximum step of clamp_trip's own ramp.
+ss_cold. It now has a maximum step, first clamp_trip's own 50 ns; 500 ns
+(0.12 mV of ramp a step) read the same trip and release within 0.2 mV at
+tt, ss_cold and ff_hot in 8 s instead of about 70 s, and is used since.
 
 9.25 Carrier turn-on pulled VG_REG at the start of rail runs
 ------------------------------------------------------------

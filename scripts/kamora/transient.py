@@ -20,6 +20,7 @@ SETTLE_BAND   = 0.05
 FINAL_US      = 0.5         # window for the final rail
 FINAL_CHUNK   = 20          # carrier cycles averaged per final reading
 CLAMP_SLOPE   = 0.23        # mV/us, static against the detector taps
+CLAMP_MAX_STEP = 500e-9     # 0.12 mV of ramp a step; 50 ns read the same levels in 9x the time
 STEP_BEFORE   = 0.8e-6
 STEP_AFTER    = 5.2e-6
 LOAD_EDGE     = 10e-9
@@ -113,7 +114,7 @@ vrail  vrail 0 pwl(0 0.8 20u 0.8 {20e-6 + ramp_time:.6e} 1.25 {20e-6 + 2 * ramp_
 .control
 set wr_singlescale
 set wr_vecnames
-tran 200n {20e-6 + 2 * ramp_time:.6e} 0 50n
+tran 200n {20e-6 + 2 * ramp_time:.6e} 0 {CLAMP_MAX_STEP:.0e}
 wrdata clamp.txt v(vrail) v(vg_ov)
 .endc
 """

@@ -52,9 +52,9 @@ limit.
 
 | Row                     | Limit            | Worst figure, corner                  | Margin   | Status  |
 |-------------------------|------------------|---------------------------------------|----------|---------|
-| regulation_typical      | 0.76 to 0.84 V   | 0.7878 to 0.7896 V, 3 of 4 points     | 27.8 mV  | pending |
-| regulation              | 0.704 to 0.896 V | 0.8965 V, ss_cold; 8 of 12 points     | -0.5 mV  | pending |
-| rail_trimmed_low, _high | 0.76 to 0.84 V   | 0.7982 to 0.8235 V; 16 of 24 points   | 16.5 mV  | pending |
+| regulation_typical      | 0.76 to 0.84 V   | 0.7855 to 0.7879 V, 4 of 4 points     | 25.5 mV  | met     |
+| regulation              | 0.704 to 0.896 V | 0.9021 V, ss_cold; 12 of 12 points    | -6.1 mV  | pending |
+| rail_trimmed_low, _high | 0.76 to 0.84 V   | 0.7959 to 0.8189 V; 23 of 24 points   | 21.1 mV  | pending |
 | setpoint                | 0.704 to 0.896 V | 0.7060 V, ff_hot (0.8938 V, ss_cold)  | 2.0 mV   | met     |
 | setpoint_mismatch       | 0.704 to 0.896 V | 0.7317 V, tt, 30 seeds                | 27.7 mV  | met     |
 | trim_span_down          | 14 % or more     | 16.8 %, ss_cold                       | 2.8 %    | met     |
@@ -69,11 +69,15 @@ limit.
 | efficiency_stretch      | 30 % or more     | 30.6 %, tt                            | 0.6 %    | met     |
 | model and logic rows    | see limits file  | not built                             |          | pending |
 
-regulation_typical was met with the earlier amplifier, whose slow loop
-settled from the model's state within the 300 cycles. With the faster loop
-the point at 0 dBm and 10 uA ends its run in the loop's settling from the
-front end's start transient. The same point run for 1000 cycles, outside the
-benches, settles on its first run at 0.7863 V with 0.06 uA of net current.
+The rail runs preset the shunt gate with the charge it holds under the
+carrier, read from the rectifier block runs (`doc/failures.rst` 9.25);
+without it the carrier's first cycle pulled VG_REG down 5.7 mV and the
+0 dBm and 10 uA points ended their 300 cycles in the loop's settling. Now
+every regulate point settles within the restarts. The one figure outside
+the window, ss_cold at 0 dBm and 10 uA (0.9021 V), was accepted on its
+second run, which the restart starts from a moved rail; the ss_cold set
+point itself is 0.8938 V, 2 mV inside the window. At 0 dBm the rail still
+moves about 2 mV through the read window (figure below).
 
 The design review's own rows are in `signoff/kamora.toml`. The table below
 gives the main ones from the same run.
@@ -98,8 +102,7 @@ gives the main ones from the same run.
 The rail benches print the static model's prediction (`model_rail_v`)
 beside the transistor rail. The figure below shows the regulate runs at tt
 from the same run (schematic), drawn by `make plots`. The rail is read in
-the grey window. The point at 0 dBm and 10 uA is its last restart, which was
-not accepted.
+the grey window. Each trace is the run that was accepted.
 
 ![Regulate runs at tt](doc/regulate_tt.png)
 
