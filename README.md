@@ -197,22 +197,23 @@ start-up held for 8 us at tt, about 15 minutes).
 
 ## 5. Run times
 
-CPU times were measured on this machine with one ngspice thread, while
-other runs shared the cores.
+CPU times are from the fresh-clone `.ci/run` of 2026-12-23 (8 cores, empty
+HOME), one ngspice thread a run, with the other runs sharing the cores.
 
 | Run                                                          | CPU time                    |
 |--------------------------------------------------------------|-----------------------------|
-| One regulate point that settles on its first run, tt         | 44 to 70 s                  |
-| One regulate point with three restarts, tt                   | 182 to 198 s                |
-| Start-up, 15 us at -10 dBm and 10 uA                         | 1237 to 1291 s              |
-| Start-up, 3 us at 0 dBm and 1 uA                             | 216 to 379 s                |
+| One regulate point that settles on its first run             | 42 to 61 s                  |
+| One regulate point accepted after one or two restarts        | 88 to 106 s                 |
+| Start-up, 15 us at -10 dBm and 10 uA                         | 1356 to 1374 s              |
+| Start-up, 3 us at 0 dBm and 1 uA                             | 198 to 312 s                |
 | One step run, 6 us with its settled state (`make steps`)     | about 600 s (3576 s for six) |
-| `signoff run signoff/kamora.toml`, 8 cores                   | 33.2 min wall, 145 min CPU  |
+| `signoff run signoff/kamora.toml`, spec check, 8 cores       | 30.1 min wall               |
 
-The start-up runs at -10 dBm are the longest, and sign-off reaches them only
-after the specification's benches, so they set the wall time. The whole `.ci/run` took 34.4 minutes of wall time
-on 8 cores in a fresh clone with an empty HOME (2026-12-23), over the
-30-minute aim.
+The start-up runs at -10 dBm are the longest. Sign-off starts runs in row
+order, so the start-up rows come first among the project's rows; the
+specification's own rows still go first, and the three long runs started
+7 minutes in. The whole `.ci/run` took 31.5 minutes of wall time (1889 s),
+over the 30-minute aim.
 
 ## 6. Layout of the project
 
