@@ -43,8 +43,8 @@ TRIM0.
 ## 2. Results
 
 The table gives the figures of the specification's rows from the schematic,
-made by `signoff run signoff/kamora.toml` on this machine (run of
-2026-12-23). Every figure is a transistor-level schematic simulation. No
+made by `signoff run signoff/kamora.toml` inside the fresh-clone `.ci/run`
+of commit 207eee9 on this machine (2026-12-23). Every figure is a transistor-level schematic simulation. No
 layout is drawn yet, so none is from an extracted netlist, and the model
 rows have no model yet. `signoff/pending` lists each row that is not met,
 with its figure. The margin is the distance from the worst figure to the
@@ -113,9 +113,7 @@ the grey window. Each trace is the run that was accepted.
 The `startup` bench runs the whole circuit from every node at 0 V, for 15 us
 at -10 dBm with 10 uA and for 3 us at 0 dBm with 1 uA. The rail at the end
 is given as the lowest and highest 20-cycle mean over the last 0.5 us. The
-table gives the figures of the sign-off run (schematic). The ss_cold rows
-come from the fresh-clone CI run of the same day, after the clamp-level ramp
-was given a maximum step; the other rows are the same in both runs.
+table gives the figures of the same fresh-clone sign-off run (schematic).
 
 | Corner  | Input, load     | Rail at the end     | Settled (5 %) | Peak    | VG_OV on below release | Status  |
 |---------|-----------------|---------------------|---------------|---------|------------------------|---------|
@@ -140,7 +138,9 @@ run of 2026-12-23, schematic).
 
 `make steps` runs the whole circuit at tt from the model's settled state and
 writes `doc/steps_tt.csv` and the plot below (record run of 2026-12-23,
-schematic). Recovery is the time after the step's start for the rail to stay
+schematic). That record was made before the rail runs preset the shunt gate
+(`doc/failures.rst` 9.25), from a start that left the gate at VG_REG; it has
+not been run again since. Recovery is the time after the step's start for the rail to stay
 within 5 % of its final mean. The aims are 4 us or less and a peak of 1.32 V
 or less.
 
@@ -167,7 +167,7 @@ end is linearised from block runs there: the plant is the rectifier's
 output current per volt of VG_REG and its output resistance at the operating
 point, from runs with the rail and the gate held. Over the twelve points the
 phase margin is 46.8 to 74.2 degrees and the crossover 205 kHz to 1.29 MHz
-(sign-off run of 2026-12-23). The built loop is the plan's two-stage Miller
+(the same fresh-clone sign-off run). The built loop is the plan's two-stage Miller
 loop, with a slew boost that adds current once the input pair's currents
 split beyond 3:2.
 
