@@ -44,7 +44,7 @@ TRIM0.
 
 The table gives the figures of the specification's rows from the schematic,
 made by `signoff run signoff/kamora.toml` inside the fresh-clone `.ci/run`
-of commit 207eee9 on this machine (2026-12-23). Every figure is a transistor-level schematic simulation. No
+of commit 836d2c9 on this machine (2026-12-23). Every figure is a transistor-level schematic simulation. No
 layout is drawn yet, so none is from an extracted netlist, and the model
 rows have no model yet. `signoff/pending` lists each row that is not met,
 with its figure. The margin is the distance from the worst figure to the
@@ -202,17 +202,17 @@ HOME), one ngspice thread a run, with the other runs sharing the cores.
 
 | Run                                                          | CPU time                    |
 |--------------------------------------------------------------|-----------------------------|
-| One regulate point that settles on its first run             | 42 to 61 s                  |
-| One regulate point accepted after one or two restarts        | 88 to 106 s                 |
-| Start-up, 15 us at -10 dBm and 10 uA                         | 1356 to 1374 s              |
-| Start-up, 3 us at 0 dBm and 1 uA                             | 198 to 312 s                |
+| One regulate point that settles on its first run             | 51 to 71 s                  |
+| One regulate point accepted after one or two restarts        | 102 to 123 s                |
+| Start-up, 15 us at -10 dBm and 10 uA                         | 1232 to 1299 s              |
+| Start-up, 3 us at 0 dBm and 1 uA                             | 209 to 330 s                |
 | One step run, 6 us with its settled state (`make steps`)     | about 600 s (3576 s for six) |
-| `signoff run signoff/kamora.toml`, spec check, 8 cores       | 30.1 min wall               |
+| `signoff run signoff/kamora.toml`, spec check, 8 cores       | 30.0 min wall               |
 
 The start-up runs at -10 dBm are the longest. Sign-off starts runs in row
 order, so the start-up rows come first among the project's rows; the
 specification's own rows still go first, and the three long runs started
-7 minutes in. The whole `.ci/run` took 31.5 minutes of wall time (1889 s),
+7 minutes in. The whole `.ci/run` took 31.3 minutes of wall time (1879 s),
 over the 30-minute aim.
 
 ## 6. Layout of the project
