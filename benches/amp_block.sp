@@ -25,7 +25,8 @@ CFLAG     REF_OK   0  5f
 *------------------------------------------------------------------------------
 * Same geometry as RNULL and CMILLER, read at the corner.
 VRTEST    RTEST    0  dc 1
-XRTEST    RTEST 0 0   rhigh    w=0.5e-6 l=120u m=1 b=0
+XRTEST    RTEST RTESTH 0  rppd  w=0.5e-6 l=382u m=1 b=0
+XRTESTH   RTESTH 0 0  rhigh    w=0.5e-6 l=60u m=1 b=0
 VCTEST    CTEST    0  dc 0 ac 1
 XCTEST    CTEST 0     cap_cmim w=56u l=56u m=1
 

@@ -78,7 +78,7 @@ m=1}
 C {lab_pin.sym} 560 -510 0 1 {name=l17 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 560 -450 0 1 {name=l18 sig_type=std_logic lab=SM}
 T {about 0.84 Mohm between the split tails. Above the zero the
-gain is then near 2 RNULL / RDEG, which holds over corners} 600 -500 0 0 0.2 0.2 {}
+gain is then near 2 RNULL / RDEG} 600 -500 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Diode loads and mirrors
 ------------------------------------------------------------} 900 -1000 0 0 0.3 0.3 {}
@@ -299,18 +299,30 @@ spiceprefix=X}
 C {lab_pin.sym} 2940 -790 0 1 {name=l83 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 2940 -730 0 1 {name=l84 sig_type=std_logic lab=ZERO}
 T {about 4.7 pF} 2980 -780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2940 -560 0 0 {name=RNULL
+C {sg13g2_pr/rppd.sym} 2940 -560 0 0 {name=RNULL
 w=0.5e-6
-l=120u
-model=rhigh
+l=382u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 2940 -590 0 1 {name=l85 sig_type=std_logic lab=ZERO}
-C {lab_pin.sym} 2940 -530 0 1 {name=l86 sig_type=std_logic lab=VOUT}
-T {about 0.39 Mohm at tt, zero near 87 kHz. 112u left the loop
-crossover at 197 kHz at ff_hot, 0 dBm and 1 uA} 2980 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2940 -530 0 1 {name=l86 sig_type=std_logic lab=ZNULL}
+C {sg13g2_pr/rhigh.sym} 2940 -420 0 0 {name=RNULLH
+w=0.5e-6
+l=60u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2940 -450 0 1 {name=l200 sig_type=std_logic lab=ZNULL}
+C {lab_pin.sym} 2940 -390 0 1 {name=l201 sig_type=std_logic lab=VOUT}
+T {about 0.39 Mohm at tt, zero near 87 kHz. Half is rppd, so the
+gain above the zero rises at ff_hot, where the plant is weakest,
+and falls at ss_cold, where it is strongest. All rppd left
+47.7 degrees at ff_hot, 0 dBm and 10 uA} 2980 -580 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Wire load
 ------------------------------------------------------------} 3500 -1000 0 0 0.3 0.3 {}
