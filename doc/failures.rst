@@ -21,6 +21,18 @@ ripple, because a sine is not orthogonal to a ramp. With 10 mV of ripple the
 net-current figure was off by 17 percent. The slope is now taken over the
 per-cycle averages, which removes the ripple exactly.
 
+1.3 Start-up runs under-resolved and slow
+-----------------------------------------
+The 15 us start-up at -10 dBm took 998 s on one core at tt, with 216,000 of
+956,000 time points rejected. Over the first 0.5 us from empty the rail's
+mean read 0.2456 V with gear at reltol 1e-4, 0.2487 V at reltol 5e-5 and
+0.2501 V at 3e-5, so gear under-resolves the pump charge at the project's
+tolerance. Trapezoidal integration read 0.2503 V with a third fewer points.
+The long runs (start-up and steps) now use it: at tt the -10 dBm start-up
+ends at the same 0.78639 V, settles at 5.84 against 5.89 us and peaks at
+1.1026 against 1.1018 V in 649 s, the 0 dBm start-up ends within 1.2 mV in
+146 against 218 s, and ff_hot at -10 dBm ends at 0.7059 V as before.
+
 2. Start-up clamp
 =================
 

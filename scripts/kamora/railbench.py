@@ -243,7 +243,7 @@ wrdata rect.txt {' '.join(probes)}
     # -------------------------------------------------------------------------
     def whole_run(self, code, pin_dbm, iload_ua, rail, vg_reg, control, pumps, name, cycles=WHOLE_CYCLES,
                   hold_rail=None, extra_ic=None, uic=False, saved_extra=(), points=POINTS,
-                  load=None, envelope=None):
+                  load=None, envelope=None, method=None):
         trims = " ".join("vrail" if (code >> bit) & 1 else "0" for bit in range(4, -1, -1))
         ic = {}
         if control is not None:
@@ -275,6 +275,7 @@ venv   env 0 {envelope or 1}
 iload  vrail 0 {load or f'{iload_ua}u'}
 {supply}
 {presets}
+{f'.option method={method}' if method else ''}
 .save {' '.join(saved)}
 .control
 set wr_singlescale

@@ -16,6 +16,9 @@ from .spicerun import SpiceError
 
 START_US      = {-10: 15.0, 0: 3.0}
 START_POINTS  = 20          # time steps per carrier cycle in the long runs
+# Gear at reltol 1e-4 under-resolves the pump charge from empty: trapezoidal
+# integration comes closer to a tighter run with a third fewer time points.
+LONG_METHOD   = "trap"
 SETTLE_BAND   = 0.05
 FINAL_US      = 0.5         # window for the final rail
 FINAL_CHUNK   = 20          # carrier cycles averaged per final reading
@@ -141,7 +144,7 @@ def bench_startup(bench, stop_us=None):
     print(f"ov_release_v = {release:.4f}")
     cycles = int((stop_us or START_US[pin]) * 1e-6 / PERIOD)
     table = bench.whole_run(16, pin, iload, None, None, None, None, "startup", cycles=cycles, uic=True,
-                            saved_extra=WATCHED, points=START_POINTS)
+                            saved_extra=WATCHED, points=START_POINTS, method=LONG_METHOD)
     times, rail, gate = table["time"], table["v(vrail)"], table["v(xdut.vg_ov)"]
     final, settle = settle_after(times, rail, 0.0)
     low, high = final_extremes(times, rail)
@@ -188,7 +191,7 @@ def step_case(folder, name):
         envelope = f"pwl(0 1 {STEP_BEFORE:.4e} 1 {STEP_BEFORE + ENVELOPE_EDGE:.4e} {envelope_end:.6f})"
     cycles = int((STEP_BEFORE + STEP_AFTER) / PERIOD)
     table = bench.whole_run(16, pin, load, rail, vg, state["control"], state["nodes"], "step", cycles=cycles,
-                            saved_extra=WATCHED, points=START_POINTS, load=source,
+                            saved_extra=WATCHED, points=START_POINTS, method=LONG_METHOD, load=source,
                             envelope=envelope)
     times, values = table["time"], table["v(vrail)"]
     final, settle = settle_after(times, values, STEP_BEFORE)
