@@ -483,3 +483,21 @@ there from 205 to 133 kHz, under its 200 kHz row; (3) alone gave 170 kHz.
 The design is left as it was: the two rows meet only with a loop whose
 crossover does not fall with the plant, which the plan's output stage
 biased in proportion to the plant would give.
+
+9.27 Weakest plant follows the delivered current
+------------------------------------------------
+At ff_hot, 0 dBm and 1 uA the rectifier's output falls from 24.8 uA at a
+0.40 V gate to below zero at 0.445 V, and at 85 C its own reverse current
+shrinks as the gate rises, so near the 4 to 5 uA that it must deliver the
+plant is only -146 uA/V. With the output stage at 30u (control current
+3.84 uA at ff_hot) the plant fell to -95 uA/V and the crossover to 178 kHz,
+and 0.34 uA of extra load in the same run brought back -150 uA/V and
+256 kHz, so the crossover there is set by the delivered current alone.
+Half of RNULL is now rppd, whose resistance moves less than rhigh's over
+corners, so the gain above the zero (about 2 RNULL / RDEG) rises 20 percent
+at ff_hot and falls 13 percent at ss_cold (loop_ac: crossover at the weakest
+point 229.8 kHz against 205.4 kHz, lowest phase margin 50.8 against 46.8
+degrees, tt unchanged). All rppd gave 256.7 kHz but 47.7 degrees at ff_hot,
+0 dBm and 10 uA. Even then 0.58 uA less control current would take the
+crossover below 200 kHz, so control_current_corners stays open until the
+front end's plant at ff_hot is stronger at a few microamps.
