@@ -156,7 +156,9 @@ allows, so no other loop structure needed a review of its own.
        of recovery. Serious.
      - Faster two-stage loop (zero near a third of crossover, output pole
        above the strongest crossover) and a slew boost that acts once the
-       input pair's currents split beyond 3:2, in both directions.
+       input pair's currents split beyond 3:2, in both directions. Half of
+       the nulling resistor is rppd, so the gain above the zero is highest
+       at ff_hot, where the plant is weakest.
      - ``loop_ac`` at every corner; ``amp_block`` ramp rows; ``make steps``
        (section 3.2 of the README).
    * - C4
