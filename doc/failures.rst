@@ -501,3 +501,56 @@ degrees, tt unchanged). All rppd gave 256.7 kHz but 47.7 degrees at ff_hot,
 0 dBm and 10 uA. Even then 0.58 uA less control current would take the
 crossover below 200 kHz, so control_current_corners stays open until the
 front end's plant at ff_hot is stronger at a few microamps.
+
+9.28 Sense pair idle current at ff_hot
+--------------------------------------
+At a normal rail MSENSEP is saturated and MSENSEN holds DOV low in triode,
+so the pair's idle current is the PMOS current. At ff_hot both devices are
+in moderate inversion there, and the current only doubles from the idle rail
+to the trip (0.64 uA at 0.821 V, 1.33 uA at 1.003 V). At ss_cold it rises
+thirteen times (22 nA at 0.76 V, 0.28 uA at 0.966 V). The ss_cold pair needs
+its 0.28 uA at the trip for the 38 ns delay, so an ff_hot idle current of
+0.15 uA leaves the ff_hot pair no more trip current than the ss_cold pair
+has now. The design is left as it was.
+
+Each variant was first run on the clamp cell alone with its shunt load,
+levels from DC sweeps up and down and delays on clamp_trip's 2.5 V/us ramp.
+On the present design that copy reads within 2.5 mV and 0.9 ns of
+clamp_trip. Figures are given as ss_cold, tt and ff_hot.
+
+(1) Equal rhigh resistors under both sources, with MSWOV fed from the
+degenerated PMOS source. 70 um moved the trip from 0.966 to 1.034 V at
+ss_cold, to 1.199 V at ff_hot and above 1.2 V at tt. Equal drops would cancel
+at the trip in weak inversion, but with 340 um under MSENSEP the ss_cold trip
+still moved by about 3 mV per um of MSENSEN resistor.
+
+(2) rhigh under MSENSEP, rhigh and rppd in series under MSENSEN, with
+MSENSEN and MFBOV re-sized. The rppd part tilts the NMOS degeneration
+towards ff_hot, which brings every trip and release within 4 mV of the
+present levels. With 40 um of rhigh under MSENSEP (about 130 kohm at tt),
+38.7 um of rhigh and 43.6 um of rppd under MSENSEN (0.211u) and MFBOV at
+0.248u, the ff_hot sense pair drew 0.42 uA in the control_current deck
+(control_ua 3.97 uA). In clamp_trip the trip delay rose to 71.8 ns at
+ss_cold (49.6 ns at tt, 33.8 ns at ff_hot), step_on to 37.3 ns and the ss_cold
+release delay from 82 to 375 ns. With 80 um under MSENSEP (0.32 uA at
+ff_hot) the ss_cold delay was 101 ns and step_on 65 ns. The trip current
+drops 40 to 100 mV across the resistor at ss_cold, several thermal voltages,
+so the pair loses most of its transconductance where it has none to spare.
+rhigh is 2.2 times higher at ss_cold than at ff_hot and rppd 1.2 times, so
+neither degenerates the corner where the current is large.
+
+(3) Variant (2) at 80 um with 25 um x 25 um cap_cmim across both
+resistors. The delay came back to 48, 48 and 37 ns, but the ss_cold release
+delay rose to about 1 us, because the capacitors hold the source voltages of
+the tripped state while the rail falls.
+
+(4) An ideal switch, set by corner, that leaves one fifth of the pair
+(MSENSEP 0.2u, MSENSEN 0.15u/8.68u, MFBOV 0.15u/9.38u) at ff_hot and adds
+the other four fifths elsewhere. The ff_hot idle current was 0.17 uA, but
+the trip delay was 50 ns, because the small part must also charge the drain
+capacitance of the idle part. A sensor for such a switch, an NMOS leakage
+against a weak pull-up, was not built.
+
+A cut to 0.15 uA at ff_hot needs a detector that keeps its speed with the
+ss_cold trip current at every corner, which the present single sense stage
+cannot give.
