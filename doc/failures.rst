@@ -107,6 +107,58 @@ units now feed VREF and the lower device was lengthened to 9.9 um.
 A 0.15 um wide detector NMOS never overcame its mirror, which points to the
 narrow-width threshold shift. It is 0.3 um wide.
 
+4.6 One wide short-channel device per cell
+------------------------------------------
+A single 160u/0.13u NMOS (20.8 um2) under a long upper device gave a cascode
+node of only 9 to 91 mV at tt over upper devices from 2u/1u to 80u/10u (core
+deck with the beta multiplier, 100 nA). The wide device runs so far below its
+threshold that the VT ln term of the size ratio cancels the threshold
+difference. The short side of each cell is now a series string of 0.13 um
+devices, which keeps 20 um2 of gate at a small W/L.
+
+4.7 Threshold difference at zero drift keeps the process spread
+---------------------------------------------------------------
+The threshold difference of a 0.13 um and a 10 um NMOS is nearly the same at
+the three corner conditions (0.220, 0.216 and 0.215 V at tt, ss_cold and
+ff_hot) only because it rises with temperature (0.202 V at -40 C and 0.237 V
+at 85 C at tt), while ss runs cold and ff hot. At 27 C it is 0.237 V at ss and
+0.198 V at ff. Cancelling the drift therefore leaves the process spread. Over
+about 350 core-deck variants, those with 2 percent of drift or less spread
+from 19 to 22 percent between ss_cold and ff_hot, and those that spread 6 to
+12 percent drifted 5 to 15 percent. A single cell also stays at 0.15 to 0.20 V,
+below the 0.34 V that the amplifier's tail needs at ss_cold (tail 28 mV out
+of saturation with VREF forced to 0.30 V), so the core is two cells in series.
+The first two-cell cut (16 and 48 short devices, 8 x 1.71u/3u and
+5.12u/4u long) read 0.3309, 0.3648 and 0.2934 V in reference_block at tt,
+ss_cold and ff_hot, for a setpoint ratio of 1.244 between ss_cold and ff_hot
+against 1.266 before. The kept cut reaches 1.170.
+
+4.8 Detector on VREF no longer followed the level
+-------------------------------------------------
+With its gate on the threshold-difference VREF, the 0.3u/15u detector NMOS
+tripped at 0.217 V at tt and 0.292 V at ss_cold (0.68 and 0.84 of VREF) and
+below 0.2 V at ff_hot (DC trip with the corner bias), because its threshold
+moves with the corners and VREF no longer does. In ramp at ss_cold the start
+device held the bias high, and REF_OK rose at 3.2 us only after VREF had
+overshot to 0.45 V. The detector gate is now on GATE2, which sits a
+long-channel VGS above VREF and so follows the detector's own threshold. A
+0.15u/40u device trips at 0.63, 0.59 and 0.71 of the final GATE2 at tt,
+ss_cold and ff_hot, and REF_OK rises in ramp with VREF at 1.00, 1.08 and 1.00
+of its final value.
+
+4.9 Slow start of the series strings
+------------------------------------
+The first kept core (cell 1 long side 6 x 0.96u/8u, 46 um2) took 5.05 us in
+ramp at ss_cold (reference_start, 5 us row). Four devices of 0.64u/7.9u
+(20.2 um2, the same W/L) narrowed the spread but still took 4.98 us. The
+waveform showed VREF near 0.42 V for about 1.5 us after REF_OK rose, while
+the internal nodes of the 48-device string relaxed from the start overshoot.
+A stronger start device (MPSTART 0.15u/6u) brings ss_cold to 4.40 us. A
+0.3u/40u detector gave 5.97 us at ss_cold, MPSTART at 20 um gave 5.78 us at
+ss_cold and at 5 um 4.99 us at ff_hot, and at 2.5 um REF_OK never rose at
+ff_hot. A cell 2 string of 32 short devices puts VREF at 0.29 to 0.31 V at tt
+with 1.22 to 1.27 of spread.
+
 5. Error amplifier
 ==================
 

@@ -132,47 +132,949 @@ so the bias current (VT ln K / R) stays within about 0.7x to 1.3x of typical} 40
 T {------------------------------------------------------------
 Self-cascode core
 ------------------------------------------------------------} 700 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -560 0 0 {name=MPCORE
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -700 0 0 {name=MPCELL1
 l=2u
-w=8u
-ng=2
+w=4u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 760 -590 0 1 {name=l29 sig_type=std_logic lab=VRAIL}
-C {lab_pin.sym} 720 -560 0 0 {name=l30 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 760 -530 0 1 {name=l31 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 760 -560 0 1 {name=l32 sig_type=std_logic lab=VRAIL}
-T {two mirror units: the core charges VREF and its loads quickly at start-up} 800 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -420 0 0 {name=MNUPPER
-l=4u
-w=0.5u
+C {lab_pin.sym} 760 -730 0 1 {name=l101 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 720 -700 0 0 {name=l102 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 760 -670 0 1 {name=l103 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 760 -700 0 1 {name=l104 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -700 0 0 {name=MPCELL2
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 -730 0 1 {name=l105 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 1020 -700 0 0 {name=l106 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1060 -670 0 1 {name=l107 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1060 -700 0 1 {name=l108 sig_type=std_logic lab=VRAIL}
+T {one mirror unit a cell} 800 -640 0 0 0.2 0.2 {}
+T {Each cell adds a short-over-long threshold difference and a VT ln term from its size and current ratios.
+The short devices are split in series, so a cell keeps its PTAT share with 20 um2 of gate.} 700 -600 0 0 0.2 0.2 {}
+T {cell 2 long side: 3 x 12.62u/0.8u in series} 700 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -440 0 0 {name=MNLONGB0
+l=0.8u
+w=12.62u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 760 -450 0 1 {name=l33 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 720 -420 0 0 {name=l34 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 760 -390 0 1 {name=l35 sig_type=std_logic lab=CASC}
-C {lab_pin.sym} 760 -420 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {saturated, weak inversion: its VGS is the falling part} 800 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -280 0 0 {name=MNLOWER
-l=10.2u
-w=0.3u
+C {lab_pin.sym} 760 -470 0 1 {name=l109 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 720 -440 0 0 {name=l110 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 760 -410 0 1 {name=l111 sig_type=std_logic lab=LONGB1}
+C {lab_pin.sym} 760 -440 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -440 0 0 {name=MNLONGB1
+l=0.8u
+w=12.62u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 760 -310 0 1 {name=l37 sig_type=std_logic lab=CASC}
-C {lab_pin.sym} 720 -280 0 0 {name=l38 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 760 -250 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 -280 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {triode: V(CASC) = VT ln(1 + S_upper / S_lower), the rising part;
-its length sets the temperature coefficient (10.2 um keeps the drift under 1.9% at every corner
-and the set point spread inside the untrimmed window)} 800 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 -470 0 1 {name=l113 sig_type=std_logic lab=LONGB1}
+C {lab_pin.sym} 840 -440 0 0 {name=l114 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 880 -410 0 1 {name=l115 sig_type=std_logic lab=LONGB2}
+C {lab_pin.sym} 880 -440 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -440 0 0 {name=MNLONGB2
+l=0.8u
+w=12.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 -470 0 1 {name=l117 sig_type=std_logic lab=LONGB2}
+C {lab_pin.sym} 960 -440 0 0 {name=l118 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1000 -410 0 1 {name=l119 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1000 -440 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {cell 2 short side: 48 x 3.33u/0.13u in series, 20.8 um2} 700 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -180 0 0 {name=MNSHORTB0
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 -210 0 1 {name=l121 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 720 -180 0 0 {name=l122 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 760 -150 0 1 {name=l123 sig_type=std_logic lab=SHORTB1}
+C {lab_pin.sym} 760 -180 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -180 0 0 {name=MNSHORTB1
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 -210 0 1 {name=l125 sig_type=std_logic lab=SHORTB1}
+C {lab_pin.sym} 840 -180 0 0 {name=l126 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 880 -150 0 1 {name=l127 sig_type=std_logic lab=SHORTB2}
+C {lab_pin.sym} 880 -180 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -180 0 0 {name=MNSHORTB2
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 -210 0 1 {name=l129 sig_type=std_logic lab=SHORTB2}
+C {lab_pin.sym} 960 -180 0 0 {name=l130 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1000 -150 0 1 {name=l131 sig_type=std_logic lab=SHORTB3}
+C {lab_pin.sym} 1000 -180 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -180 0 0 {name=MNSHORTB3
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -210 0 1 {name=l133 sig_type=std_logic lab=SHORTB3}
+C {lab_pin.sym} 1080 -180 0 0 {name=l134 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1120 -150 0 1 {name=l135 sig_type=std_logic lab=SHORTB4}
+C {lab_pin.sym} 1120 -180 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -180 0 0 {name=MNSHORTB4
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 -210 0 1 {name=l137 sig_type=std_logic lab=SHORTB4}
+C {lab_pin.sym} 1200 -180 0 0 {name=l138 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1240 -150 0 1 {name=l139 sig_type=std_logic lab=SHORTB5}
+C {lab_pin.sym} 1240 -180 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -180 0 0 {name=MNSHORTB5
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 -210 0 1 {name=l141 sig_type=std_logic lab=SHORTB5}
+C {lab_pin.sym} 1320 -180 0 0 {name=l142 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1360 -150 0 1 {name=l143 sig_type=std_logic lab=SHORTB6}
+C {lab_pin.sym} 1360 -180 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -180 0 0 {name=MNSHORTB6
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -210 0 1 {name=l145 sig_type=std_logic lab=SHORTB6}
+C {lab_pin.sym} 1440 -180 0 0 {name=l146 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1480 -150 0 1 {name=l147 sig_type=std_logic lab=SHORTB7}
+C {lab_pin.sym} 1480 -180 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -180 0 0 {name=MNSHORTB7
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 -210 0 1 {name=l149 sig_type=std_logic lab=SHORTB7}
+C {lab_pin.sym} 1560 -180 0 0 {name=l150 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1600 -150 0 1 {name=l151 sig_type=std_logic lab=SHORTB8}
+C {lab_pin.sym} 1600 -180 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -40 0 0 {name=MNSHORTB8
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 -70 0 1 {name=l153 sig_type=std_logic lab=SHORTB8}
+C {lab_pin.sym} 720 -40 0 0 {name=l154 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 760 -10 0 1 {name=l155 sig_type=std_logic lab=SHORTB9}
+C {lab_pin.sym} 760 -40 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -40 0 0 {name=MNSHORTB9
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 -70 0 1 {name=l157 sig_type=std_logic lab=SHORTB9}
+C {lab_pin.sym} 840 -40 0 0 {name=l158 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 880 -10 0 1 {name=l159 sig_type=std_logic lab=SHORTB10}
+C {lab_pin.sym} 880 -40 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -40 0 0 {name=MNSHORTB10
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 -70 0 1 {name=l161 sig_type=std_logic lab=SHORTB10}
+C {lab_pin.sym} 960 -40 0 0 {name=l162 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1000 -10 0 1 {name=l163 sig_type=std_logic lab=SHORTB11}
+C {lab_pin.sym} 1000 -40 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -40 0 0 {name=MNSHORTB11
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -70 0 1 {name=l165 sig_type=std_logic lab=SHORTB11}
+C {lab_pin.sym} 1080 -40 0 0 {name=l166 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1120 -10 0 1 {name=l167 sig_type=std_logic lab=SHORTB12}
+C {lab_pin.sym} 1120 -40 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -40 0 0 {name=MNSHORTB12
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 -70 0 1 {name=l169 sig_type=std_logic lab=SHORTB12}
+C {lab_pin.sym} 1200 -40 0 0 {name=l170 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1240 -10 0 1 {name=l171 sig_type=std_logic lab=SHORTB13}
+C {lab_pin.sym} 1240 -40 0 1 {name=l172 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -40 0 0 {name=MNSHORTB13
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 -70 0 1 {name=l173 sig_type=std_logic lab=SHORTB13}
+C {lab_pin.sym} 1320 -40 0 0 {name=l174 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1360 -10 0 1 {name=l175 sig_type=std_logic lab=SHORTB14}
+C {lab_pin.sym} 1360 -40 0 1 {name=l176 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -40 0 0 {name=MNSHORTB14
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -70 0 1 {name=l177 sig_type=std_logic lab=SHORTB14}
+C {lab_pin.sym} 1440 -40 0 0 {name=l178 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1480 -10 0 1 {name=l179 sig_type=std_logic lab=SHORTB15}
+C {lab_pin.sym} 1480 -40 0 1 {name=l180 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -40 0 0 {name=MNSHORTB15
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 -70 0 1 {name=l181 sig_type=std_logic lab=SHORTB15}
+C {lab_pin.sym} 1560 -40 0 0 {name=l182 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1600 -10 0 1 {name=l183 sig_type=std_logic lab=SHORTB16}
+C {lab_pin.sym} 1600 -40 0 1 {name=l184 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 100 0 0 {name=MNSHORTB16
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 70 0 1 {name=l185 sig_type=std_logic lab=SHORTB16}
+C {lab_pin.sym} 720 100 0 0 {name=l186 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 760 130 0 1 {name=l187 sig_type=std_logic lab=SHORTB17}
+C {lab_pin.sym} 760 100 0 1 {name=l188 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 100 0 0 {name=MNSHORTB17
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 70 0 1 {name=l189 sig_type=std_logic lab=SHORTB17}
+C {lab_pin.sym} 840 100 0 0 {name=l190 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 880 130 0 1 {name=l191 sig_type=std_logic lab=SHORTB18}
+C {lab_pin.sym} 880 100 0 1 {name=l192 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 100 0 0 {name=MNSHORTB18
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 70 0 1 {name=l193 sig_type=std_logic lab=SHORTB18}
+C {lab_pin.sym} 960 100 0 0 {name=l194 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1000 130 0 1 {name=l195 sig_type=std_logic lab=SHORTB19}
+C {lab_pin.sym} 1000 100 0 1 {name=l196 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MNSHORTB19
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 70 0 1 {name=l197 sig_type=std_logic lab=SHORTB19}
+C {lab_pin.sym} 1080 100 0 0 {name=l198 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1120 130 0 1 {name=l199 sig_type=std_logic lab=SHORTB20}
+C {lab_pin.sym} 1120 100 0 1 {name=l200 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=MNSHORTB20
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 70 0 1 {name=l201 sig_type=std_logic lab=SHORTB20}
+C {lab_pin.sym} 1200 100 0 0 {name=l202 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1240 130 0 1 {name=l203 sig_type=std_logic lab=SHORTB21}
+C {lab_pin.sym} 1240 100 0 1 {name=l204 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 100 0 0 {name=MNSHORTB21
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 70 0 1 {name=l205 sig_type=std_logic lab=SHORTB21}
+C {lab_pin.sym} 1320 100 0 0 {name=l206 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1360 130 0 1 {name=l207 sig_type=std_logic lab=SHORTB22}
+C {lab_pin.sym} 1360 100 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 100 0 0 {name=MNSHORTB22
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 70 0 1 {name=l209 sig_type=std_logic lab=SHORTB22}
+C {lab_pin.sym} 1440 100 0 0 {name=l210 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1480 130 0 1 {name=l211 sig_type=std_logic lab=SHORTB23}
+C {lab_pin.sym} 1480 100 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 100 0 0 {name=MNSHORTB23
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 70 0 1 {name=l213 sig_type=std_logic lab=SHORTB23}
+C {lab_pin.sym} 1560 100 0 0 {name=l214 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1600 130 0 1 {name=l215 sig_type=std_logic lab=SHORTB24}
+C {lab_pin.sym} 1600 100 0 1 {name=l216 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 240 0 0 {name=MNSHORTB24
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 210 0 1 {name=l217 sig_type=std_logic lab=SHORTB24}
+C {lab_pin.sym} 720 240 0 0 {name=l218 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 760 270 0 1 {name=l219 sig_type=std_logic lab=SHORTB25}
+C {lab_pin.sym} 760 240 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 240 0 0 {name=MNSHORTB25
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 210 0 1 {name=l221 sig_type=std_logic lab=SHORTB25}
+C {lab_pin.sym} 840 240 0 0 {name=l222 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 880 270 0 1 {name=l223 sig_type=std_logic lab=SHORTB26}
+C {lab_pin.sym} 880 240 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 240 0 0 {name=MNSHORTB26
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 210 0 1 {name=l225 sig_type=std_logic lab=SHORTB26}
+C {lab_pin.sym} 960 240 0 0 {name=l226 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1000 270 0 1 {name=l227 sig_type=std_logic lab=SHORTB27}
+C {lab_pin.sym} 1000 240 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=MNSHORTB27
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 210 0 1 {name=l229 sig_type=std_logic lab=SHORTB27}
+C {lab_pin.sym} 1080 240 0 0 {name=l230 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1120 270 0 1 {name=l231 sig_type=std_logic lab=SHORTB28}
+C {lab_pin.sym} 1120 240 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 240 0 0 {name=MNSHORTB28
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 210 0 1 {name=l233 sig_type=std_logic lab=SHORTB28}
+C {lab_pin.sym} 1200 240 0 0 {name=l234 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1240 270 0 1 {name=l235 sig_type=std_logic lab=SHORTB29}
+C {lab_pin.sym} 1240 240 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 240 0 0 {name=MNSHORTB29
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 210 0 1 {name=l237 sig_type=std_logic lab=SHORTB29}
+C {lab_pin.sym} 1320 240 0 0 {name=l238 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1360 270 0 1 {name=l239 sig_type=std_logic lab=SHORTB30}
+C {lab_pin.sym} 1360 240 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 240 0 0 {name=MNSHORTB30
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 210 0 1 {name=l241 sig_type=std_logic lab=SHORTB30}
+C {lab_pin.sym} 1440 240 0 0 {name=l242 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1480 270 0 1 {name=l243 sig_type=std_logic lab=SHORTB31}
+C {lab_pin.sym} 1480 240 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 240 0 0 {name=MNSHORTB31
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 210 0 1 {name=l245 sig_type=std_logic lab=SHORTB31}
+C {lab_pin.sym} 1560 240 0 0 {name=l246 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1600 270 0 1 {name=l247 sig_type=std_logic lab=SHORTB32}
+C {lab_pin.sym} 1600 240 0 1 {name=l248 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 380 0 0 {name=MNSHORTB32
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 350 0 1 {name=l249 sig_type=std_logic lab=SHORTB32}
+C {lab_pin.sym} 720 380 0 0 {name=l250 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 760 410 0 1 {name=l251 sig_type=std_logic lab=SHORTB33}
+C {lab_pin.sym} 760 380 0 1 {name=l252 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 380 0 0 {name=MNSHORTB33
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 350 0 1 {name=l253 sig_type=std_logic lab=SHORTB33}
+C {lab_pin.sym} 840 380 0 0 {name=l254 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 880 410 0 1 {name=l255 sig_type=std_logic lab=SHORTB34}
+C {lab_pin.sym} 880 380 0 1 {name=l256 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 380 0 0 {name=MNSHORTB34
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 350 0 1 {name=l257 sig_type=std_logic lab=SHORTB34}
+C {lab_pin.sym} 960 380 0 0 {name=l258 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1000 410 0 1 {name=l259 sig_type=std_logic lab=SHORTB35}
+C {lab_pin.sym} 1000 380 0 1 {name=l260 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 380 0 0 {name=MNSHORTB35
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 350 0 1 {name=l261 sig_type=std_logic lab=SHORTB35}
+C {lab_pin.sym} 1080 380 0 0 {name=l262 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1120 410 0 1 {name=l263 sig_type=std_logic lab=SHORTB36}
+C {lab_pin.sym} 1120 380 0 1 {name=l264 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 380 0 0 {name=MNSHORTB36
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 350 0 1 {name=l265 sig_type=std_logic lab=SHORTB36}
+C {lab_pin.sym} 1200 380 0 0 {name=l266 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1240 410 0 1 {name=l267 sig_type=std_logic lab=SHORTB37}
+C {lab_pin.sym} 1240 380 0 1 {name=l268 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 380 0 0 {name=MNSHORTB37
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 350 0 1 {name=l269 sig_type=std_logic lab=SHORTB37}
+C {lab_pin.sym} 1320 380 0 0 {name=l270 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1360 410 0 1 {name=l271 sig_type=std_logic lab=SHORTB38}
+C {lab_pin.sym} 1360 380 0 1 {name=l272 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 380 0 0 {name=MNSHORTB38
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 350 0 1 {name=l273 sig_type=std_logic lab=SHORTB38}
+C {lab_pin.sym} 1440 380 0 0 {name=l274 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1480 410 0 1 {name=l275 sig_type=std_logic lab=SHORTB39}
+C {lab_pin.sym} 1480 380 0 1 {name=l276 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 380 0 0 {name=MNSHORTB39
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 350 0 1 {name=l277 sig_type=std_logic lab=SHORTB39}
+C {lab_pin.sym} 1560 380 0 0 {name=l278 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1600 410 0 1 {name=l279 sig_type=std_logic lab=SHORTB40}
+C {lab_pin.sym} 1600 380 0 1 {name=l280 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 520 0 0 {name=MNSHORTB40
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 490 0 1 {name=l281 sig_type=std_logic lab=SHORTB40}
+C {lab_pin.sym} 720 520 0 0 {name=l282 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 760 550 0 1 {name=l283 sig_type=std_logic lab=SHORTB41}
+C {lab_pin.sym} 760 520 0 1 {name=l284 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 520 0 0 {name=MNSHORTB41
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 490 0 1 {name=l285 sig_type=std_logic lab=SHORTB41}
+C {lab_pin.sym} 840 520 0 0 {name=l286 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 880 550 0 1 {name=l287 sig_type=std_logic lab=SHORTB42}
+C {lab_pin.sym} 880 520 0 1 {name=l288 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 520 0 0 {name=MNSHORTB42
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 490 0 1 {name=l289 sig_type=std_logic lab=SHORTB42}
+C {lab_pin.sym} 960 520 0 0 {name=l290 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1000 550 0 1 {name=l291 sig_type=std_logic lab=SHORTB43}
+C {lab_pin.sym} 1000 520 0 1 {name=l292 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MNSHORTB43
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 490 0 1 {name=l293 sig_type=std_logic lab=SHORTB43}
+C {lab_pin.sym} 1080 520 0 0 {name=l294 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1120 550 0 1 {name=l295 sig_type=std_logic lab=SHORTB44}
+C {lab_pin.sym} 1120 520 0 1 {name=l296 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 520 0 0 {name=MNSHORTB44
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 490 0 1 {name=l297 sig_type=std_logic lab=SHORTB44}
+C {lab_pin.sym} 1200 520 0 0 {name=l298 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1240 550 0 1 {name=l299 sig_type=std_logic lab=SHORTB45}
+C {lab_pin.sym} 1240 520 0 1 {name=l300 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 520 0 0 {name=MNSHORTB45
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 490 0 1 {name=l301 sig_type=std_logic lab=SHORTB45}
+C {lab_pin.sym} 1320 520 0 0 {name=l302 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1360 550 0 1 {name=l303 sig_type=std_logic lab=SHORTB46}
+C {lab_pin.sym} 1360 520 0 1 {name=l304 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=MNSHORTB46
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 490 0 1 {name=l305 sig_type=std_logic lab=SHORTB46}
+C {lab_pin.sym} 1440 520 0 0 {name=l306 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1480 550 0 1 {name=l307 sig_type=std_logic lab=SHORTB47}
+C {lab_pin.sym} 1480 520 0 1 {name=l308 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 520 0 0 {name=MNSHORTB47
+l=0.13u
+w=3.33u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 490 0 1 {name=l309 sig_type=std_logic lab=SHORTB47}
+C {lab_pin.sym} 1560 520 0 0 {name=l310 sig_type=std_logic lab=GATE2}
+C {lab_pin.sym} 1600 550 0 1 {name=l311 sig_type=std_logic lab=CASC}
+C {lab_pin.sym} 1600 520 0 1 {name=l312 sig_type=std_logic lab=VSS}
+T {cell 1 long side: 4 x 0.64u/7.9u in series, 20.2 um2, sets the drift} 700 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 780 0 0 {name=MNLONGA0
+l=7.9u
+w=0.64u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 750 0 1 {name=l313 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 720 780 0 0 {name=l314 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 760 810 0 1 {name=l315 sig_type=std_logic lab=LONGA1}
+C {lab_pin.sym} 760 780 0 1 {name=l316 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 780 0 0 {name=MNLONGA1
+l=7.9u
+w=0.64u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 750 0 1 {name=l317 sig_type=std_logic lab=LONGA1}
+C {lab_pin.sym} 840 780 0 0 {name=l318 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 880 810 0 1 {name=l319 sig_type=std_logic lab=LONGA2}
+C {lab_pin.sym} 880 780 0 1 {name=l320 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 780 0 0 {name=MNLONGA2
+l=7.9u
+w=0.64u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 750 0 1 {name=l321 sig_type=std_logic lab=LONGA2}
+C {lab_pin.sym} 960 780 0 0 {name=l322 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1000 810 0 1 {name=l323 sig_type=std_logic lab=LONGA3}
+C {lab_pin.sym} 1000 780 0 1 {name=l324 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 780 0 0 {name=MNLONGA3
+l=7.9u
+w=0.64u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 750 0 1 {name=l325 sig_type=std_logic lab=LONGA3}
+C {lab_pin.sym} 1080 780 0 0 {name=l326 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1120 810 0 1 {name=l327 sig_type=std_logic lab=CASC}
+C {lab_pin.sym} 1120 780 0 1 {name=l328 sig_type=std_logic lab=VSS}
+T {cell 1 short side: 21 x 7.62u/0.13u in series, 20.8 um2, carries both units} 700 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1040 0 0 {name=MNSHORTA0
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 1010 0 1 {name=l329 sig_type=std_logic lab=CASC}
+C {lab_pin.sym} 720 1040 0 0 {name=l330 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 760 1070 0 1 {name=l331 sig_type=std_logic lab=SHORTA1}
+C {lab_pin.sym} 760 1040 0 1 {name=l332 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1040 0 0 {name=MNSHORTA1
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 1010 0 1 {name=l333 sig_type=std_logic lab=SHORTA1}
+C {lab_pin.sym} 840 1040 0 0 {name=l334 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 880 1070 0 1 {name=l335 sig_type=std_logic lab=SHORTA2}
+C {lab_pin.sym} 880 1040 0 1 {name=l336 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1040 0 0 {name=MNSHORTA2
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 1010 0 1 {name=l337 sig_type=std_logic lab=SHORTA2}
+C {lab_pin.sym} 960 1040 0 0 {name=l338 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1000 1070 0 1 {name=l339 sig_type=std_logic lab=SHORTA3}
+C {lab_pin.sym} 1000 1040 0 1 {name=l340 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1040 0 0 {name=MNSHORTA3
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 1010 0 1 {name=l341 sig_type=std_logic lab=SHORTA3}
+C {lab_pin.sym} 1080 1040 0 0 {name=l342 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1120 1070 0 1 {name=l343 sig_type=std_logic lab=SHORTA4}
+C {lab_pin.sym} 1120 1040 0 1 {name=l344 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1040 0 0 {name=MNSHORTA4
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 1010 0 1 {name=l345 sig_type=std_logic lab=SHORTA4}
+C {lab_pin.sym} 1200 1040 0 0 {name=l346 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1240 1070 0 1 {name=l347 sig_type=std_logic lab=SHORTA5}
+C {lab_pin.sym} 1240 1040 0 1 {name=l348 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1040 0 0 {name=MNSHORTA5
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 1010 0 1 {name=l349 sig_type=std_logic lab=SHORTA5}
+C {lab_pin.sym} 1320 1040 0 0 {name=l350 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1360 1070 0 1 {name=l351 sig_type=std_logic lab=SHORTA6}
+C {lab_pin.sym} 1360 1040 0 1 {name=l352 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1040 0 0 {name=MNSHORTA6
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 1010 0 1 {name=l353 sig_type=std_logic lab=SHORTA6}
+C {lab_pin.sym} 1440 1040 0 0 {name=l354 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1480 1070 0 1 {name=l355 sig_type=std_logic lab=SHORTA7}
+C {lab_pin.sym} 1480 1040 0 1 {name=l356 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1040 0 0 {name=MNSHORTA7
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 1010 0 1 {name=l357 sig_type=std_logic lab=SHORTA7}
+C {lab_pin.sym} 1560 1040 0 0 {name=l358 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1600 1070 0 1 {name=l359 sig_type=std_logic lab=SHORTA8}
+C {lab_pin.sym} 1600 1040 0 1 {name=l360 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1180 0 0 {name=MNSHORTA8
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 1150 0 1 {name=l361 sig_type=std_logic lab=SHORTA8}
+C {lab_pin.sym} 720 1180 0 0 {name=l362 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 760 1210 0 1 {name=l363 sig_type=std_logic lab=SHORTA9}
+C {lab_pin.sym} 760 1180 0 1 {name=l364 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1180 0 0 {name=MNSHORTA9
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 1150 0 1 {name=l365 sig_type=std_logic lab=SHORTA9}
+C {lab_pin.sym} 840 1180 0 0 {name=l366 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 880 1210 0 1 {name=l367 sig_type=std_logic lab=SHORTA10}
+C {lab_pin.sym} 880 1180 0 1 {name=l368 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1180 0 0 {name=MNSHORTA10
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 1150 0 1 {name=l369 sig_type=std_logic lab=SHORTA10}
+C {lab_pin.sym} 960 1180 0 0 {name=l370 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1000 1210 0 1 {name=l371 sig_type=std_logic lab=SHORTA11}
+C {lab_pin.sym} 1000 1180 0 1 {name=l372 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1180 0 0 {name=MNSHORTA11
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 1150 0 1 {name=l373 sig_type=std_logic lab=SHORTA11}
+C {lab_pin.sym} 1080 1180 0 0 {name=l374 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1120 1210 0 1 {name=l375 sig_type=std_logic lab=SHORTA12}
+C {lab_pin.sym} 1120 1180 0 1 {name=l376 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1180 0 0 {name=MNSHORTA12
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 1150 0 1 {name=l377 sig_type=std_logic lab=SHORTA12}
+C {lab_pin.sym} 1200 1180 0 0 {name=l378 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1240 1210 0 1 {name=l379 sig_type=std_logic lab=SHORTA13}
+C {lab_pin.sym} 1240 1180 0 1 {name=l380 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1180 0 0 {name=MNSHORTA13
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 1150 0 1 {name=l381 sig_type=std_logic lab=SHORTA13}
+C {lab_pin.sym} 1320 1180 0 0 {name=l382 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1360 1210 0 1 {name=l383 sig_type=std_logic lab=SHORTA14}
+C {lab_pin.sym} 1360 1180 0 1 {name=l384 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1180 0 0 {name=MNSHORTA14
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 1150 0 1 {name=l385 sig_type=std_logic lab=SHORTA14}
+C {lab_pin.sym} 1440 1180 0 0 {name=l386 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1480 1210 0 1 {name=l387 sig_type=std_logic lab=SHORTA15}
+C {lab_pin.sym} 1480 1180 0 1 {name=l388 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1180 0 0 {name=MNSHORTA15
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 1150 0 1 {name=l389 sig_type=std_logic lab=SHORTA15}
+C {lab_pin.sym} 1560 1180 0 0 {name=l390 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1600 1210 0 1 {name=l391 sig_type=std_logic lab=SHORTA16}
+C {lab_pin.sym} 1600 1180 0 1 {name=l392 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1320 0 0 {name=MNSHORTA16
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 1290 0 1 {name=l393 sig_type=std_logic lab=SHORTA16}
+C {lab_pin.sym} 720 1320 0 0 {name=l394 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 760 1350 0 1 {name=l395 sig_type=std_logic lab=SHORTA17}
+C {lab_pin.sym} 760 1320 0 1 {name=l396 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1320 0 0 {name=MNSHORTA17
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 1290 0 1 {name=l397 sig_type=std_logic lab=SHORTA17}
+C {lab_pin.sym} 840 1320 0 0 {name=l398 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 880 1350 0 1 {name=l399 sig_type=std_logic lab=SHORTA18}
+C {lab_pin.sym} 880 1320 0 1 {name=l400 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1320 0 0 {name=MNSHORTA18
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 1290 0 1 {name=l401 sig_type=std_logic lab=SHORTA18}
+C {lab_pin.sym} 960 1320 0 0 {name=l402 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1000 1350 0 1 {name=l403 sig_type=std_logic lab=SHORTA19}
+C {lab_pin.sym} 1000 1320 0 1 {name=l404 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1320 0 0 {name=MNSHORTA19
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 1290 0 1 {name=l405 sig_type=std_logic lab=SHORTA19}
+C {lab_pin.sym} 1080 1320 0 0 {name=l406 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1120 1350 0 1 {name=l407 sig_type=std_logic lab=SHORTA20}
+C {lab_pin.sym} 1120 1320 0 1 {name=l408 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1320 0 0 {name=MNSHORTA20
+l=0.13u
+w=7.62u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 1290 0 1 {name=l409 sig_type=std_logic lab=SHORTA20}
+C {lab_pin.sym} 1200 1320 0 0 {name=l410 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1240 1350 0 1 {name=l411 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 1320 0 1 {name=l412 sig_type=std_logic lab=VSS}
 T {------------------------------------------------------------
 Valid flag and start-up
 ------------------------------------------------------------} 1400 -820 0 0 0.3 0.3 {}
@@ -189,19 +1091,19 @@ C {lab_pin.sym} 1420 -700 0 0 {name=l42 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1460 -670 0 1 {name=l43 sig_type=std_logic lab=DETECT}
 C {lab_pin.sym} 1460 -700 0 1 {name=l44 sig_type=std_logic lab=VRAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -560 0 0 {name=MNDETECT
-l=15u
-w=0.3u
+l=40u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1460 -590 0 1 {name=l45 sig_type=std_logic lab=DETECT}
-C {lab_pin.sym} 1420 -560 0 0 {name=l46 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1420 -560 0 0 {name=l46 sig_type=std_logic lab=GATE2}
 C {lab_pin.sym} 1460 -530 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 -560 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {against a quarter mirror unit: pulls DETECT low only once V(CASC) has grown,
-which happens only when the core carries current} 1500 -580 0 0 0.2 0.2 {}
+T {against a quarter mirror unit, keyed on GATE2, which sits a long-channel VGS above VREF
+and so tracks the detector's own threshold. 0.15u/40u trips at 0.6 to 0.7 of the final GATE2} 1500 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1640 -560 0 0 {name=CKICK
 model=cap_cmim
 w=5u
@@ -237,7 +1139,7 @@ C {lab_pin.sym} 1460 -250 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 -280 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {long: leaks little at ff_hot while REF_OK is high} 1500 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -140 0 0 {name=MPSTART
-l=10u
+l=6u
 w=0.15u
 ng=1
 m=1
@@ -248,8 +1150,8 @@ C {lab_pin.sym} 1460 -170 0 1 {name=l59 sig_type=std_logic lab=VRAIL}
 C {lab_pin.sym} 1420 -140 0 0 {name=l60 sig_type=std_logic lab=REF_OK}
 C {lab_pin.sym} 1460 -110 0 1 {name=l61 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1460 -140 0 1 {name=l62 sig_type=std_logic lab=VRAIL}
-T {injects about 0.2 uA into NBIAS at tt until REF_OK rises, then sits at VSG = 0;
-a stronger device overshoots the bias and delays the flag} 1500 -160 0 0 0.2 0.2 {}
+T {injects into NBIAS until REF_OK rises, then sits at VSG = 0. At 6 um the stack gates
+charge in time at ss_cold, and REF_OK still rises at ff_hot (at 2.5 um it never did)} 1500 -160 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Wire load
 ------------------------------------------------------------} 2100 -820 0 0 0.3 0.3 {}
