@@ -171,6 +171,20 @@ ss_cold and at 5 um 4.99 us at ff_hot, and at 2.5 um REF_OK never rose at
 ff_hot. A cell 2 string of 32 short devices puts VREF at 0.29 to 0.31 V at tt
 with 1.22 to 1.27 of spread.
 
+4.10 Late REF_OK lost the 0 dBm start-up at tt
+----------------------------------------------
+With the 48-device cell 2 string the whole-circuit start-up at tt, 0 dBm and
+1 uA raised REF_OK only at 1.80 us, against 1.38 us for the old reference in
+ramp, and its rail ended at 0.796 to 0.913 V at 3 us, outside the window
+(startup, signoff sim). Cell 2's short side is now 24 x 1.665u/0.13u, the
+same W/L at a quarter of the gate, and REF_OK rises at 1.91 us in ramp at tt
+(ref_start 2.76, 3.15 and 3.05 us at tt, ss_cold and ff_hot, drift 0.12,
+1.39 and 0.36 percent). Quartering cell 1 as well (2 x 0.32u/7.9u over
+11 x 3.99u/0.13u) raised VREF by 25 mV and took the ff_hot drift to
+2.49 percent. The divider is re-centred to 2.380 (setpoint 0.8000, 0.8592
+and 0.7328 V at tt, ss_cold and ff_hot). With that cell 1 variant the tt
+start-up at 0 dBm ended at 0.813 to 0.852 V.
+
 5. Error amplifier
 ==================
 
@@ -552,7 +566,12 @@ point 229.8 kHz against 205.4 kHz, lowest phase margin 50.8 against 46.8
 degrees, tt unchanged). All rppd gave 256.7 kHz but 47.7 degrees at ff_hot,
 0 dBm and 10 uA. Even then 0.58 uA less control current would take the
 crossover below 200 kHz, so control_current_corners stays open until the
-front end's plant at ff_hot is stronger at a few microamps.
+front end's plant at ff_hot is stronger at a few microamps. With the
+reference of 4.7 the ff_hot set point rose to 0.734 V, the plant there to
+-196 uA/V and the crossover to 318 kHz, but the control current at the
+0.837 V corner rail is 4.28 uA, and the 30u output stage (3.93 uA) again
+took the crossover to 218 kHz and the phase margin at ss_cold, 0 dBm and
+10 uA to 48.0 degrees.
 
 9.28 Sense pair idle current at ff_hot
 --------------------------------------

@@ -196,10 +196,10 @@ C {lab_pin.sym} 1000 -470 0 1 {name=l117 sig_type=std_logic lab=LONGB2}
 C {lab_pin.sym} 960 -440 0 0 {name=l118 sig_type=std_logic lab=GATE2}
 C {lab_pin.sym} 1000 -410 0 1 {name=l119 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1000 -440 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {cell 2 short side: 48 x 3.33u/0.13u in series, 20.8 um2} 700 -240 0 0 0.2 0.2 {}
+T {cell 2 short side: 24 x 1.665u/0.13u in series, 5.2 um2; 48 x 3.33u took REF_OK 0.5 us later} 700 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -180 0 0 {name=MNSHORTB0
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -211,7 +211,7 @@ C {lab_pin.sym} 760 -150 0 1 {name=l123 sig_type=std_logic lab=SHORTB1}
 C {lab_pin.sym} 760 -180 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 -180 0 0 {name=MNSHORTB1
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -223,7 +223,7 @@ C {lab_pin.sym} 880 -150 0 1 {name=l127 sig_type=std_logic lab=SHORTB2}
 C {lab_pin.sym} 880 -180 0 1 {name=l128 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -180 0 0 {name=MNSHORTB2
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -235,7 +235,7 @@ C {lab_pin.sym} 1000 -150 0 1 {name=l131 sig_type=std_logic lab=SHORTB3}
 C {lab_pin.sym} 1000 -180 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -180 0 0 {name=MNSHORTB3
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1120 -150 0 1 {name=l135 sig_type=std_logic lab=SHORTB4}
 C {lab_pin.sym} 1120 -180 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -180 0 0 {name=MNSHORTB4
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -259,7 +259,7 @@ C {lab_pin.sym} 1240 -150 0 1 {name=l139 sig_type=std_logic lab=SHORTB5}
 C {lab_pin.sym} 1240 -180 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -180 0 0 {name=MNSHORTB5
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -271,7 +271,7 @@ C {lab_pin.sym} 1360 -150 0 1 {name=l143 sig_type=std_logic lab=SHORTB6}
 C {lab_pin.sym} 1360 -180 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -180 0 0 {name=MNSHORTB6
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -283,7 +283,7 @@ C {lab_pin.sym} 1480 -150 0 1 {name=l147 sig_type=std_logic lab=SHORTB7}
 C {lab_pin.sym} 1480 -180 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -180 0 0 {name=MNSHORTB7
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -295,7 +295,7 @@ C {lab_pin.sym} 1600 -150 0 1 {name=l151 sig_type=std_logic lab=SHORTB8}
 C {lab_pin.sym} 1600 -180 0 1 {name=l152 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -40 0 0 {name=MNSHORTB8
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -307,7 +307,7 @@ C {lab_pin.sym} 760 -10 0 1 {name=l155 sig_type=std_logic lab=SHORTB9}
 C {lab_pin.sym} 760 -40 0 1 {name=l156 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 -40 0 0 {name=MNSHORTB9
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -319,7 +319,7 @@ C {lab_pin.sym} 880 -10 0 1 {name=l159 sig_type=std_logic lab=SHORTB10}
 C {lab_pin.sym} 880 -40 0 1 {name=l160 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -40 0 0 {name=MNSHORTB10
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -331,7 +331,7 @@ C {lab_pin.sym} 1000 -10 0 1 {name=l163 sig_type=std_logic lab=SHORTB11}
 C {lab_pin.sym} 1000 -40 0 1 {name=l164 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -40 0 0 {name=MNSHORTB11
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -343,7 +343,7 @@ C {lab_pin.sym} 1120 -10 0 1 {name=l167 sig_type=std_logic lab=SHORTB12}
 C {lab_pin.sym} 1120 -40 0 1 {name=l168 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -40 0 0 {name=MNSHORTB12
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -355,7 +355,7 @@ C {lab_pin.sym} 1240 -10 0 1 {name=l171 sig_type=std_logic lab=SHORTB13}
 C {lab_pin.sym} 1240 -40 0 1 {name=l172 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -40 0 0 {name=MNSHORTB13
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -367,7 +367,7 @@ C {lab_pin.sym} 1360 -10 0 1 {name=l175 sig_type=std_logic lab=SHORTB14}
 C {lab_pin.sym} 1360 -40 0 1 {name=l176 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -40 0 0 {name=MNSHORTB14
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -379,7 +379,7 @@ C {lab_pin.sym} 1480 -10 0 1 {name=l179 sig_type=std_logic lab=SHORTB15}
 C {lab_pin.sym} 1480 -40 0 1 {name=l180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -40 0 0 {name=MNSHORTB15
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -391,7 +391,7 @@ C {lab_pin.sym} 1600 -10 0 1 {name=l183 sig_type=std_logic lab=SHORTB16}
 C {lab_pin.sym} 1600 -40 0 1 {name=l184 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 100 0 0 {name=MNSHORTB16
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -403,7 +403,7 @@ C {lab_pin.sym} 760 130 0 1 {name=l187 sig_type=std_logic lab=SHORTB17}
 C {lab_pin.sym} 760 100 0 1 {name=l188 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 100 0 0 {name=MNSHORTB17
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -415,7 +415,7 @@ C {lab_pin.sym} 880 130 0 1 {name=l191 sig_type=std_logic lab=SHORTB18}
 C {lab_pin.sym} 880 100 0 1 {name=l192 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 100 0 0 {name=MNSHORTB18
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -427,7 +427,7 @@ C {lab_pin.sym} 1000 130 0 1 {name=l195 sig_type=std_logic lab=SHORTB19}
 C {lab_pin.sym} 1000 100 0 1 {name=l196 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MNSHORTB19
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -439,7 +439,7 @@ C {lab_pin.sym} 1120 130 0 1 {name=l199 sig_type=std_logic lab=SHORTB20}
 C {lab_pin.sym} 1120 100 0 1 {name=l200 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=MNSHORTB20
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -451,7 +451,7 @@ C {lab_pin.sym} 1240 130 0 1 {name=l203 sig_type=std_logic lab=SHORTB21}
 C {lab_pin.sym} 1240 100 0 1 {name=l204 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 100 0 0 {name=MNSHORTB21
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -463,7 +463,7 @@ C {lab_pin.sym} 1360 130 0 1 {name=l207 sig_type=std_logic lab=SHORTB22}
 C {lab_pin.sym} 1360 100 0 1 {name=l208 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 100 0 0 {name=MNSHORTB22
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -475,7 +475,7 @@ C {lab_pin.sym} 1480 130 0 1 {name=l211 sig_type=std_logic lab=SHORTB23}
 C {lab_pin.sym} 1480 100 0 1 {name=l212 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 100 0 0 {name=MNSHORTB23
 l=0.13u
-w=3.33u
+w=1.665u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -483,296 +483,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1600 70 0 1 {name=l213 sig_type=std_logic lab=SHORTB23}
 C {lab_pin.sym} 1560 100 0 0 {name=l214 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1600 130 0 1 {name=l215 sig_type=std_logic lab=SHORTB24}
+C {lab_pin.sym} 1600 130 0 1 {name=l215 sig_type=std_logic lab=CASC}
 C {lab_pin.sym} 1600 100 0 1 {name=l216 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 240 0 0 {name=MNSHORTB24
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 760 210 0 1 {name=l217 sig_type=std_logic lab=SHORTB24}
-C {lab_pin.sym} 720 240 0 0 {name=l218 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 760 270 0 1 {name=l219 sig_type=std_logic lab=SHORTB25}
-C {lab_pin.sym} 760 240 0 1 {name=l220 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 240 0 0 {name=MNSHORTB25
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 880 210 0 1 {name=l221 sig_type=std_logic lab=SHORTB25}
-C {lab_pin.sym} 840 240 0 0 {name=l222 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 880 270 0 1 {name=l223 sig_type=std_logic lab=SHORTB26}
-C {lab_pin.sym} 880 240 0 1 {name=l224 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 240 0 0 {name=MNSHORTB26
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 210 0 1 {name=l225 sig_type=std_logic lab=SHORTB26}
-C {lab_pin.sym} 960 240 0 0 {name=l226 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1000 270 0 1 {name=l227 sig_type=std_logic lab=SHORTB27}
-C {lab_pin.sym} 1000 240 0 1 {name=l228 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=MNSHORTB27
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 210 0 1 {name=l229 sig_type=std_logic lab=SHORTB27}
-C {lab_pin.sym} 1080 240 0 0 {name=l230 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1120 270 0 1 {name=l231 sig_type=std_logic lab=SHORTB28}
-C {lab_pin.sym} 1120 240 0 1 {name=l232 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 240 0 0 {name=MNSHORTB28
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1240 210 0 1 {name=l233 sig_type=std_logic lab=SHORTB28}
-C {lab_pin.sym} 1200 240 0 0 {name=l234 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1240 270 0 1 {name=l235 sig_type=std_logic lab=SHORTB29}
-C {lab_pin.sym} 1240 240 0 1 {name=l236 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 240 0 0 {name=MNSHORTB29
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1360 210 0 1 {name=l237 sig_type=std_logic lab=SHORTB29}
-C {lab_pin.sym} 1320 240 0 0 {name=l238 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1360 270 0 1 {name=l239 sig_type=std_logic lab=SHORTB30}
-C {lab_pin.sym} 1360 240 0 1 {name=l240 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 240 0 0 {name=MNSHORTB30
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1480 210 0 1 {name=l241 sig_type=std_logic lab=SHORTB30}
-C {lab_pin.sym} 1440 240 0 0 {name=l242 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1480 270 0 1 {name=l243 sig_type=std_logic lab=SHORTB31}
-C {lab_pin.sym} 1480 240 0 1 {name=l244 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 240 0 0 {name=MNSHORTB31
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 210 0 1 {name=l245 sig_type=std_logic lab=SHORTB31}
-C {lab_pin.sym} 1560 240 0 0 {name=l246 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1600 270 0 1 {name=l247 sig_type=std_logic lab=SHORTB32}
-C {lab_pin.sym} 1600 240 0 1 {name=l248 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 380 0 0 {name=MNSHORTB32
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 760 350 0 1 {name=l249 sig_type=std_logic lab=SHORTB32}
-C {lab_pin.sym} 720 380 0 0 {name=l250 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 760 410 0 1 {name=l251 sig_type=std_logic lab=SHORTB33}
-C {lab_pin.sym} 760 380 0 1 {name=l252 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 380 0 0 {name=MNSHORTB33
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 880 350 0 1 {name=l253 sig_type=std_logic lab=SHORTB33}
-C {lab_pin.sym} 840 380 0 0 {name=l254 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 880 410 0 1 {name=l255 sig_type=std_logic lab=SHORTB34}
-C {lab_pin.sym} 880 380 0 1 {name=l256 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 380 0 0 {name=MNSHORTB34
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 350 0 1 {name=l257 sig_type=std_logic lab=SHORTB34}
-C {lab_pin.sym} 960 380 0 0 {name=l258 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1000 410 0 1 {name=l259 sig_type=std_logic lab=SHORTB35}
-C {lab_pin.sym} 1000 380 0 1 {name=l260 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 380 0 0 {name=MNSHORTB35
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 350 0 1 {name=l261 sig_type=std_logic lab=SHORTB35}
-C {lab_pin.sym} 1080 380 0 0 {name=l262 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1120 410 0 1 {name=l263 sig_type=std_logic lab=SHORTB36}
-C {lab_pin.sym} 1120 380 0 1 {name=l264 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 380 0 0 {name=MNSHORTB36
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1240 350 0 1 {name=l265 sig_type=std_logic lab=SHORTB36}
-C {lab_pin.sym} 1200 380 0 0 {name=l266 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1240 410 0 1 {name=l267 sig_type=std_logic lab=SHORTB37}
-C {lab_pin.sym} 1240 380 0 1 {name=l268 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 380 0 0 {name=MNSHORTB37
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1360 350 0 1 {name=l269 sig_type=std_logic lab=SHORTB37}
-C {lab_pin.sym} 1320 380 0 0 {name=l270 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1360 410 0 1 {name=l271 sig_type=std_logic lab=SHORTB38}
-C {lab_pin.sym} 1360 380 0 1 {name=l272 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 380 0 0 {name=MNSHORTB38
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1480 350 0 1 {name=l273 sig_type=std_logic lab=SHORTB38}
-C {lab_pin.sym} 1440 380 0 0 {name=l274 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1480 410 0 1 {name=l275 sig_type=std_logic lab=SHORTB39}
-C {lab_pin.sym} 1480 380 0 1 {name=l276 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 380 0 0 {name=MNSHORTB39
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 350 0 1 {name=l277 sig_type=std_logic lab=SHORTB39}
-C {lab_pin.sym} 1560 380 0 0 {name=l278 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1600 410 0 1 {name=l279 sig_type=std_logic lab=SHORTB40}
-C {lab_pin.sym} 1600 380 0 1 {name=l280 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 520 0 0 {name=MNSHORTB40
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 760 490 0 1 {name=l281 sig_type=std_logic lab=SHORTB40}
-C {lab_pin.sym} 720 520 0 0 {name=l282 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 760 550 0 1 {name=l283 sig_type=std_logic lab=SHORTB41}
-C {lab_pin.sym} 760 520 0 1 {name=l284 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 520 0 0 {name=MNSHORTB41
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 880 490 0 1 {name=l285 sig_type=std_logic lab=SHORTB41}
-C {lab_pin.sym} 840 520 0 0 {name=l286 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 880 550 0 1 {name=l287 sig_type=std_logic lab=SHORTB42}
-C {lab_pin.sym} 880 520 0 1 {name=l288 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 520 0 0 {name=MNSHORTB42
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 490 0 1 {name=l289 sig_type=std_logic lab=SHORTB42}
-C {lab_pin.sym} 960 520 0 0 {name=l290 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1000 550 0 1 {name=l291 sig_type=std_logic lab=SHORTB43}
-C {lab_pin.sym} 1000 520 0 1 {name=l292 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MNSHORTB43
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 490 0 1 {name=l293 sig_type=std_logic lab=SHORTB43}
-C {lab_pin.sym} 1080 520 0 0 {name=l294 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1120 550 0 1 {name=l295 sig_type=std_logic lab=SHORTB44}
-C {lab_pin.sym} 1120 520 0 1 {name=l296 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 520 0 0 {name=MNSHORTB44
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1240 490 0 1 {name=l297 sig_type=std_logic lab=SHORTB44}
-C {lab_pin.sym} 1200 520 0 0 {name=l298 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1240 550 0 1 {name=l299 sig_type=std_logic lab=SHORTB45}
-C {lab_pin.sym} 1240 520 0 1 {name=l300 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 520 0 0 {name=MNSHORTB45
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1360 490 0 1 {name=l301 sig_type=std_logic lab=SHORTB45}
-C {lab_pin.sym} 1320 520 0 0 {name=l302 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1360 550 0 1 {name=l303 sig_type=std_logic lab=SHORTB46}
-C {lab_pin.sym} 1360 520 0 1 {name=l304 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=MNSHORTB46
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1480 490 0 1 {name=l305 sig_type=std_logic lab=SHORTB46}
-C {lab_pin.sym} 1440 520 0 0 {name=l306 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1480 550 0 1 {name=l307 sig_type=std_logic lab=SHORTB47}
-C {lab_pin.sym} 1480 520 0 1 {name=l308 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 520 0 0 {name=MNSHORTB47
-l=0.13u
-w=3.33u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 490 0 1 {name=l309 sig_type=std_logic lab=SHORTB47}
-C {lab_pin.sym} 1560 520 0 0 {name=l310 sig_type=std_logic lab=GATE2}
-C {lab_pin.sym} 1600 550 0 1 {name=l311 sig_type=std_logic lab=CASC}
-C {lab_pin.sym} 1600 520 0 1 {name=l312 sig_type=std_logic lab=VSS}
 T {cell 1 long side: 4 x 0.64u/7.9u in series, 20.2 um2, sets the drift} 700 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 780 0 0 {name=MNLONGA0
 l=7.9u

@@ -18,8 +18,8 @@ C {opin.sym} -160 -550 0 0 {name=p_VFB lab=VFB}
 T {------------------------------------------------------------
 Binary trim segments, LSB next to VRAIL
 ------------------------------------------------------------} 0 -760 0 0 0.3 0.3 {}
-T {One step is 44.6 kohm (2.48% of RLOW). The set point is
-a straight line in the code, about -15.9% / +14.8% around code 16.
+T {One step is 44.6 kohm (2.39% of RLOW). The set point is
+a straight line in the code, about -15.8% / +14.8% around code 16.
 A high TRIM pin turns its PMOS off and puts the segment in.} 600 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 60 -600 0 0 {name=RTRIM0
 w=0.5e-6
@@ -146,7 +146,7 @@ Fixed upper and lower legs
 ------------------------------------------------------------} 0 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 60 300 0 0 {name=RUP
 w=0.5e-6
-l=638.84u
+l=626.51u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -154,10 +154,10 @@ b=0
 m=1}
 C {lab_pin.sym} 60 270 0 1 {name=l31 sig_type=std_logic lab=SEG4}
 C {lab_pin.sym} 60 330 0 1 {name=l32 sig_type=std_logic lab=VFB}
-T {1.889 Mohm} 100 280 0 0 0.2 0.2 {}
+T {1.852 Mohm} 100 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 60 470 0 0 {name=RLOW
 w=0.5e-6
-l=608.71u
+l=631.17u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -165,7 +165,7 @@ b=0
 m=1}
 C {lab_pin.sym} 60 440 0 1 {name=l33 sig_type=std_logic lab=VFB}
 C {lab_pin.sym} 60 500 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {1.800 Mohm} 100 450 0 0 0.2 0.2 {}
+T {1.866 Mohm} 100 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CFF
 model=cap_cmim
 w=8u
@@ -177,7 +177,7 @@ C {lab_pin.sym} 400 330 0 1 {name=l36 sig_type=std_logic lab=VFB}
 C {sg13g2_pr/cap_cpara.sym} 560 300 0 0 {name=CWFB model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 560 270 0 1 {name=l37 sig_type=std_logic lab=VFB}
 C {lab_pin.sym} 560 330 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {Code 16 divides by 2.447, which puts the untrimmed set point at 0.800 V at tt.
+T {Code 16 divides by 2.380, which puts the untrimmed set point at 0.800 V at tt.
 RLOW is the shorter leg, so both trim spans stay above 14% at the higher ratio.} 600 300 0 0 0.2 0.2 {}
 T {CFF (about 100 fF) cancels the rhigh body capacitance and the
 amplifier input at code 16. Codes 0 and 31 keep a gain step of
