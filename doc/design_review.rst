@@ -180,11 +180,22 @@ allows, so no other loop structure needed a review of its own.
      - Gain 42 dB at ff_hot with the input pair in triode. Serious.
      - Current-mirror first stage with a degenerated pair.
      - ``amplifier_gain`` and ``amplifier_pair_saturated`` at every corner.
+   * - C8
+     - VREF held a whole threshold, so the untrimmed set point ran from
+       0.7060 V at ff_hot to 0.8938 V at ss_cold. Serious.
+     - Two self-cascode cells in series, each a short-channel string under a
+       long device, add two threshold differences and a PTAT term from the
+       beta multiplier's current. REF_OK keys on the upper cell's gate. The
+       divider is re-centred. The set point runs 0.7328 to 0.8592 V, just
+       outside the 8 % aim at ff_hot (``doc/failures.rst`` 4.6 to 4.10).
+     - ``setpoint`` and ``reference_drift`` at every corner,
+       ``reference_start``.
    * - C11
      - TRIM=31 settled 5 mV below the trip at tt. Serious.
-     - Trip at 1.09 V at tt, above code 31 (0.913 V). At ss_cold code 31
-       sets 1.035 V against a 0.966 V trip, so the row waits for a
-       reference with a narrower spread over corners.
+     - Trip at 1.07 V at tt, above code 31 (0.919 V). At ss_cold code 31
+       sets 0.986 V against a 0.968 V trip, and at ff_hot code 0 sets
+       0.617 V, so both rows wait for a set point that spreads less over
+       corners.
      - ``regulate_code0`` and ``regulate_code31`` at every corner;
        ``setpoint`` prints code 31 at every corner.
    * - C12
@@ -200,7 +211,7 @@ allows, so no other loop structure needed a review of its own.
      - ``make steps``.
    * - P2
      - A 300 kHz crossover lets a step down re-arm the hold. Serious.
-     - Crossover of 205 kHz to 1.29 MHz over the operating points and
+     - Crossover of 323 kHz to 1.24 MHz over the operating points and
        corners, with the fall boost; re-arm checked in the step runs (never
        re-armed, lowest rail 0.618 V at 10 uA).
      - ``make steps`` prints ``hold_rearmed``.

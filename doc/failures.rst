@@ -181,9 +181,13 @@ same W/L at a quarter of the gate, and REF_OK rises at 1.91 us in ramp at tt
 (ref_start 2.76, 3.15 and 3.05 us at tt, ss_cold and ff_hot, drift 0.12,
 1.39 and 0.36 percent). Quartering cell 1 as well (2 x 0.32u/7.9u over
 11 x 3.99u/0.13u) raised VREF by 25 mV and took the ff_hot drift to
-2.49 percent. The divider is re-centred to 2.380 (setpoint 0.8000, 0.8592
-and 0.7328 V at tt, ss_cold and ff_hot). With that cell 1 variant the tt
-start-up at 0 dBm ended at 0.813 to 0.852 V.
+2.49 percent, although with both cells quartered the tt start-up at 0 dBm
+ended inside the window again (0.813 to 0.852 V). The divider is re-centred
+to 2.380 (setpoint 0.8000, 0.8592 and 0.7328 V at tt, ss_cold and ff_hot).
+The smaller string leaves less capacitance at VREF, whose coupling from the
+rail enters the loop, so the lowest phase margin fell from 50.7 to 46.4
+degrees (loop_ac, ss_cold, 0 dBm and 10 uA). 1 pF on VREF gave 48.4 degrees
+but took reference_start at ss_cold to 11.3 us.
 
 5. Error amplifier
 ==================

@@ -44,7 +44,7 @@ TRIM0.
 
 The table gives the figures of the specification's rows from the schematic,
 made by `signoff run signoff/kamora.toml` inside the fresh-clone `.ci/run`
-of commit 836d2c9 on this machine (2026-12-23). Every figure is a transistor-level schematic simulation. No
+of commit 3f2a099 on this machine (2026-12-23). Every figure is a transistor-level schematic simulation. No
 layout is drawn yet, so none is from an extracted netlist, and the model
 rows have no model yet. `signoff/pending` lists each row that is not met,
 with its figure. The margin is the distance from the worst figure to the
@@ -52,42 +52,42 @@ limit.
 
 | Row                     | Limit            | Worst figure, corner                  | Margin   | Status  |
 |-------------------------|------------------|---------------------------------------|----------|---------|
-| regulation_typical      | 0.76 to 0.84 V   | 0.7855 to 0.7879 V, 4 of 4 points     | 25.5 mV  | met     |
-| regulation              | 0.704 to 0.896 V | 0.9021 V, ss_cold; 12 of 12 points    | -6.1 mV  | pending |
-| rail_trimmed_low, _high | 0.76 to 0.84 V   | 0.7959 to 0.8189 V; 23 of 24 points   | 21.1 mV  | pending |
-| setpoint                | 0.704 to 0.896 V | 0.7060 V, ff_hot (0.8938 V, ss_cold)  | 2.0 mV   | met     |
-| setpoint_mismatch       | 0.704 to 0.896 V | 0.7317 V, tt, 30 seeds                | 27.7 mV  | met     |
-| trim_span_down          | 14 % or more     | 16.8 %, ss_cold                       | 2.8 %    | met     |
-| trim_span_up            | 14 % or more     | 15.8 %, ss_cold                       | 1.8 %    | met     |
+| regulation_typical      | 0.76 to 0.84 V   | 0.7993 to 0.8022 V, 4 of 4 points     | 37.8 mV  | met     |
+| regulation              | 0.704 to 0.896 V | 0.7320 to 0.8612 V; 11 of 12 points   | 28.0 mV  | pending |
+| rail_trimmed_low, _high | 0.76 to 0.84 V   | 0.7809 to 0.7979 V; 20 of 24 points   | 20.9 mV  | pending |
+| setpoint                | 0.704 to 0.896 V | 0.7328 V, ff_hot (0.8592 V, ss_cold)  | 28.8 mV  | met     |
+| setpoint_mismatch       | 0.704 to 0.896 V | 0.7685 to 0.8370 V, tt, 30 seeds      | 58.9 mV  | met     |
+| trim_span_down          | 14 % or more     | 15.8 %, tt                            | 1.8 %    | met     |
+| trim_span_up            | 14 % or more     | 14.75 %, tt                           | 0.75 %   | met     |
 | sensitivity             | 10 uA or more    | 22.1 uA, ss_cold                      | 12.1 uA  | met     |
 | overvoltage             | 1.32 V or less   | 1.20 V (the preset), both starts      | 0.12 V   | met     |
-| control_current         | 3 uA or less     | 2.47 uA, tt                           | 0.53 uA  | met     |
-| phase_margin            | 45 deg or more   | 46.8 deg, ss_cold, 0 dBm, 10 uA       | 1.8 deg  | met     |
-| reference_start         | 5 us or less     | 2.21 us, ss_cold                      | 2.79 us  | met     |
-| amplifier_start         | 5 us or less     | 2.23 us, ss_cold                      | 2.77 us  | met     |
+| control_current         | 3 uA or less     | 2.46 uA, tt                           | 0.54 uA  | met     |
+| phase_margin            | 45 deg or more   | 46.4 deg, ss_cold, 0 dBm, 10 uA       | 1.4 deg  | met     |
+| reference_start         | 5 us or less     | 3.14 us, ss_cold                      | 1.86 us  | met     |
+| amplifier_start         | 5 us or less     | 2.85 us, ss_cold                      | 2.15 us  | met     |
 | sensitivity_stretch     | 10 uA at -13 dBm | 15.6 uA, tt                           | 5.6 uA   | met     |
 | efficiency_stretch      | 30 % or more     | 30.6 %, tt                            | 0.6 %    | met     |
 | model and logic rows    | see limits file  | not built                             |          | pending |
 
-The rail runs preset the shunt gate with the charge it holds under the
-carrier, read from the rectifier block runs (`doc/failures.rst` 9.25);
-without it the carrier's first cycle pulled VG_REG down 5.7 mV and the
-0 dBm and 10 uA points ended their 300 cycles in the loop's settling. Now
-every regulate point settles within the restarts. The one figure outside
-the window, ss_cold at 0 dBm and 10 uA (0.9021 V), was accepted on its
-second run, which the restart starts from a moved rail; the ss_cold set
-point itself is 0.8938 V, 2 mV inside the window. At 0 dBm the rail still
-moves about 2 mV through the read window (figure below).
+The reference is built on two threshold differences in series, so the
+untrimmed set point spreads from 0.7328 V at ff_hot to 0.8592 V at ss_cold
+(0.7060 to 0.8938 V with the earlier reference), and every settled regulate
+point lies inside the window with 28 mV to spare. The rail runs preset the
+shunt gate with the charge it holds under the carrier, read from the
+rectifier block runs (`doc/failures.rst` 9.25). Some 0 dBm points still end
+their 300 cycles in the loop's settling, so ss_cold at 0 dBm and 10 uA and
+four rail_trimmed points gave no rail within the three restarts. The
+regulate plot below is from the same run.
 
 The design review's own rows are in `signoff/kamora.toml`. The table below
 gives the main ones from the same run.
 
 | Row                         | Limit              | Worst figure, corner              | Status  |
 |-----------------------------|--------------------|-----------------------------------|---------|
-| amplifier_gain              | 60 dB or more      | 68.1 dB, ff_hot                   | met     |
-| amplifier_ramp_up, _down    | 100 mV/us or more  | 177 and 218 mV/us, ss_cold        | met     |
+| amplifier_gain              | 60 dB or more      | 68.2 dB, ff_hot                   | met     |
+| amplifier_ramp_up, _down    | 100 mV/us or more  | 193 and 224 mV/us, ss_cold        | met     |
 | amplifier_current           | 2.0 uA or less, tt | 1.82 uA                           | met     |
-| loop_crossover              | 200 kHz or more    | 205 kHz, ff_hot, 0 dBm, 1 uA      | met     |
+| loop_crossover              | 200 kHz or more    | 323 kHz, ff_hot, 0 dBm, 1 uA      | met     |
 | clamp_trip_level            | 0.92 to 1.10 V     | 0.968 to 1.075 V                  | met     |
 | clamp_trip_delay            | 50 ns or less      | 38.1 ns, ss_cold                  | met     |
 | clamp_step_on               | 25 ns or less      | 12.1 ns, tt                       | met     |
@@ -95,9 +95,9 @@ gives the main ones from the same run.
 | hold_release, hold_rearm    | 0.62 to 0.70 V, 0.50 to 0.55 V | 0.655 to 0.684 V, 0.517 to 0.541 V | met |
 | brownout_rearm              | re-armed           | not at ss_cold                    | pending |
 | clamp_current               | 0.3 uA or less, tt | 0.296 uA                          | met     |
-| control_current_corners     | 3.6 uA or less     | 4.18 uA, ff_hot                   | pending |
-| regulate_end_codes_low      | 0.62 to 0.92 V     | no rail at ff_hot (sets 0.585 V)  | pending |
-| regulate_end_codes_high     | 0.62 to 0.92 V     | no rail at ss_cold (sets 1.035 V) | pending |
+| control_current_corners     | 3.6 uA or less     | 4.27 uA, ff_hot                   | pending |
+| regulate_end_codes_low      | 0.62 to 0.92 V     | 0.612 V, ff_hot                   | pending |
+| regulate_end_codes_high     | 0.62 to 0.92 V     | no rail at ss_cold (sets 0.986 V) | pending |
 
 The rail benches print the static model's prediction (`model_rail_v`)
 beside the transistor rail. The figure below shows the regulate runs at tt
@@ -117,20 +117,25 @@ table gives the figures of the same fresh-clone sign-off run (schematic).
 
 | Corner  | Input, load     | Rail at the end     | Settled (5 %) | Peak    | VG_OV on below release | Status  |
 |---------|-----------------|---------------------|---------------|---------|------------------------|---------|
-| tt      | -10 dBm, 10 uA  | 0.7864 V            | 5.89 us       | 1.102 V | 22.2 ns                | met     |
-| tt      | 0 dBm, 1 uA     | 0.838 to 0.881 V    | 1.80 us       | 1.160 V | 22.2 ns                | met     |
-| ss_cold | -10 dBm, 10 uA  | 0.869 to 0.995 V    | never         | 1.031 V | 43.1 ns                | pending |
-| ss_cold | 0 dBm, 1 uA     | 0.860 to 1.087 V    | never         | 1.105 V | 41.8 ns                | pending |
-| ff_hot  | -10 dBm, 10 uA  | 0.7059 V            | 3.04 us       | 1.004 V | 24.4 ns                | met     |
-| ff_hot  | 0 dBm, 1 uA     | 0.677 to 0.719 V    | 2.36 us       | 1.057 V | 25.0 ns                | pending |
+| tt      | -10 dBm, 10 uA  | 0.7996 to 0.7997 V  | 7.67 us       | 1.085 V | none                   | met     |
+| tt      | 0 dBm, 1 uA     | 0.849 to 0.889 V    | 2.29 us       | 1.156 V | 22.2 ns                | met     |
+| ss_cold | -10 dBm, 10 uA  | 0.883 to 0.888 V    | 11.28 us      | 1.031 V | 41.4 ns                | met     |
+| ss_cold | 0 dBm, 1 uA     | 0.861 to 1.086 V    | 2.99 us       | 1.105 V | 43.5 ns                | pending |
+| ff_hot  | -10 dBm, 10 uA  | 0.7328 V            | 5.74 us       | 0.994 V | none                   | met     |
+| ff_hot  | 0 dBm, 1 uA     | 0.766 to 1.027 V    | 2.91 us       | 1.055 V | 24.4 ns                | pending |
 
 VG_OV never turned on below the corner's static trip before the rail had
-reached it. At ss_cold the untrimmed set point (0.894 V) sits on the
-overvoltage release (0.902 V), so the rail relaxes on the clamp while the
-amplifier climbs slowly near its boost's dead zone. At 0 dBm the rail is
-still settling from its overshoot at 3 us. `make startup-long` holds the tt
-case at 0 dBm for 8 us, where the rail ends at 0.793 to 0.795 V (record
-run of 2026-12-23, schematic).
+reached it. At -10 dBm every corner now ends inside the window: with the
+ss_cold set point at 0.859 V, 43 mV under the overvoltage release, the rail
+no longer relaxes on the clamp there, although at 15 us it is still 25 mV
+above the set point. At 0 dBm the hold waits for REF_OK, which comes later
+from the threshold-difference reference (2.2 to 2.4 us into the ramp bench
+at ss_cold and ff_hot, 1.9 us at tt), and at those two corners the rail is
+still relaxing on the clamp at 3 us. A settled figure near the end of a run
+(2.9 to 3.0 us) marks a rail that has not settled. `make startup-long`
+holds the tt case at 0 dBm for 8 us; its record (0.793 to 0.795 V) was made
+with the earlier reference and has not been run again. The plot is from the
+same sign-off run.
 
 ![Start-up at tt](doc/startup_tt.png)
 
@@ -139,8 +144,9 @@ run of 2026-12-23, schematic).
 `make steps` runs the whole circuit at tt from the model's settled state and
 writes `doc/steps_tt.csv` and the plot below (record run of 2026-12-23,
 schematic). That record was made before the rail runs preset the shunt gate
-(`doc/failures.rst` 9.25), from a start that left the gate at VG_REG; it has
-not been run again since. Recovery is the time after the step's start for the rail to stay
+(`doc/failures.rst` 9.25) and before the reference and the nulling resistor
+changed, from a start that left the gate at VG_REG; it has not been run
+again since. Recovery is the time after the step's start for the rail to stay
 within 5 % of its final mean. The aims are 4 us or less and a peak of 1.32 V
 or less.
 
@@ -166,10 +172,13 @@ The input steps down ring at about 1.4 MHz before they settle.
 end is linearised from block runs there: the plant is the rectifier's
 output current per volt of VG_REG and its output resistance at the operating
 point, from runs with the rail and the gate held. Over the twelve points the
-phase margin is 46.8 to 74.2 degrees and the crossover 205 kHz to 1.29 MHz
-(the same fresh-clone sign-off run). The built loop is the plan's two-stage Miller
-loop, with a slew boost that adds current once the input pair's currents
-split beyond 3:2.
+phase margin is 46.4 to 76.3 degrees and the crossover 323 kHz to 1.24 MHz
+(the same fresh-clone sign-off run). The built loop is the plan's two-stage
+Miller loop, with a slew boost that adds current once the input pair's
+currents split beyond 3:2. Half of the nulling resistor is rppd, so the gain
+above the zero is highest at ff_hot, where the plant is weakest. VREF's own
+coupling from the rail enters the loop too, and it sets the lowest margin
+(ss_cold, 0 dBm, 10 uA; `doc/failures.rst` 4.10).
 
 ## 4. Use
 
@@ -197,23 +206,26 @@ start-up held for 8 us at tt, about 15 minutes).
 
 ## 5. Run times
 
-CPU times are from the fresh-clone `.ci/run` of 2026-12-23 (8 cores, empty
-HOME), one ngspice thread a run, with the other runs sharing the cores.
+CPU times are from the fresh-clone `.ci/run` of commit 3f2a099
+(2026-12-23, 8 cores, empty HOME), one ngspice thread a run, with the other
+runs sharing the cores.
 
 | Run                                                          | CPU time                    |
 |--------------------------------------------------------------|-----------------------------|
-| One regulate point that settles on its first run             | 51 to 71 s                  |
-| One regulate point accepted after one or two restarts        | 102 to 123 s                |
-| Start-up, 15 us at -10 dBm and 10 uA                         | 1232 to 1299 s              |
-| Start-up, 3 us at 0 dBm and 1 uA                             | 209 to 330 s                |
-| One step run, 6 us with its settled state (`make steps`)     | about 600 s (3576 s for six) |
-| `signoff run signoff/kamora.toml`, spec check, 8 cores       | 30.0 min wall               |
+| One regulate point that settles on its first run             | 52 to 73 s                  |
+| One regulate point accepted after one or two restarts        | 83 to 138 s                 |
+| Start-up, 15 us at -10 dBm and 10 uA                         | 1013 to 1067 s              |
+| Start-up, 3 us at 0 dBm and 1 uA                             | 219 to 261 s                |
+| One step run, 6 us with its settled state (`make steps`)     | about 600 s (3576 s for six, before the trapezoidal rule) |
+| `signoff run signoff/kamora.toml`, spec check, 8 cores       | 27.2 min wall (1633 s)      |
 
-The start-up runs at -10 dBm are the longest. Sign-off starts runs in row
-order, so the start-up rows come first among the project's rows; the
-specification's own rows still go first, and the three long runs started
-7 minutes in. The whole `.ci/run` took 31.3 minutes of wall time (1879 s),
-over the 30-minute aim.
+The start-up runs at -10 dBm are the longest. They integrate with the
+trapezoidal rule, which reads the same start-up with about a third fewer
+time points than gear at the project's tolerance (`doc/failures.rst` 1.3).
+Sign-off starts runs in row order, so the start-up rows come first among
+the project's rows, after the specification's own. The planted faults took
+76 s after the spec check, and the whole `.ci/run` took 28.8 minutes of wall
+time (1728 s).
 
 ## 6. Layout of the project
 
