@@ -629,3 +629,14 @@ against a weak pull-up, was not built.
 A cut to 0.15 uA at ff_hot needs a detector that keeps its speed with the
 ss_cold trip current at every corner, which the present single sense stage
 cannot give.
+
+9.29 Input steps down cycle at tt
+---------------------------------
+In the ``make steps`` record after the reference change, both 10 dB input
+steps down left the rail cycling between about 0.70 and 0.80 V with a
+period near 1 us to the end of the 5.2 us run, a slow rise followed by a
+fast drop, instead of the ring of about 1.4 MHz that settled in the earlier
+record. The cause is not yet found. The steps' recovery read takes the rail's
+own mean at the end as its target, so it printed 1.87 and 2.28 us for these
+cases; the read has to be taken against the rail before the step.
+

@@ -142,27 +142,29 @@ same sign-off run.
 ### 3.2 Load and input steps
 
 `make steps` runs the whole circuit at tt from the model's settled state and
-writes `doc/steps_tt.csv` and the plot below (record run of 2026-12-23,
-schematic). That record was made before the rail runs preset the shunt gate
-(`doc/failures.rst` 9.25) and before the reference and the nulling resistor
-changed, from a start that left the gate at VG_REG; it has not been run
-again since. Recovery is the time after the step's start for the rail to stay
-within 5 % of its final mean. The aims are 4 us or less and a peak of 1.32 V
-or less.
+writes `doc/steps_tt.csv` and the plot below (record run of 2026-12-23 on
+commit 468c311, schematic, six runs in parallel in about 11 minutes).
+Recovery is the time after the step's start for the rail to stay within 5 %
+of its mean at the end of the run. The aims are 4 us or less and a peak of
+1.32 V or less.
 
-| Case                              | Rail before | Recovery | Peak    | Lowest  | Hold re-armed |
-|-----------------------------------|-------------|----------|---------|---------|---------------|
-| -10 dBm, load 1 to 10 uA          | 0.788 V     | 1.18 us  | 0.790 V | 0.733 V | no            |
-| -10 dBm, load 10 to 1 uA          | 0.786 V     | 1.18 us  | 0.835 V | 0.786 V | no            |
-| 1 uA, input -10 to 0 dBm          | 0.788 V     | never    | 0.955 V | 0.681 V | no            |
-| 1 uA, input 0 to -10 dBm          | 0.784 V     | 3.77 us  | 0.791 V | 0.681 V | no            |
-| 10 uA, input -10 to 0 dBm         | 0.786 V     | 1.23 us  | 0.975 V | 0.753 V | no            |
-| 10 uA, input 0 to -10 dBm         | 0.785 V     | 2.57 us  | 0.793 V | 0.618 V | no            |
+| Case                              | Rail before | Rail at end | Recovery | Peak    | Lowest  | Hold re-armed |
+|-----------------------------------|-------------|-------------|----------|---------|---------|---------------|
+| -10 dBm, load 1 to 10 uA          | 0.804 V     | 0.797 V     | 0.78 us  | 0.804 V | 0.755 V | no            |
+| -10 dBm, load 10 to 1 uA          | 0.802 V     | 0.803 V     | 0.84 us  | 0.845 V | 0.800 V | no            |
+| 1 uA, input -10 to 0 dBm          | 0.804 V     | 0.780 V     | 4.37 us  | 0.948 V | 0.718 V | no            |
+| 1 uA, input 0 to -10 dBm          | 0.800 V     | 0.749 V     | 1.87 us  | 0.803 V | 0.703 V | no            |
+| 10 uA, input -10 to 0 dBm         | 0.802 V     | 0.810 V     | 2.01 us  | 0.966 V | 0.786 V | no            |
+| 10 uA, input 0 to -10 dBm         | 0.801 V     | 0.780 V     | 2.28 us  | 0.803 V | 0.656 V | no            |
 
-The input step up at 1 uA misses: the rail overshoots to 0.955 V and falls
-at the load's 20 mV/us, the amplifier winds VG_REG up over the descent, and
-the rail then undershoots to 0.681 V and is still returning after 5.2 us.
-The input steps down ring at about 1.4 MHz before they settle.
+The recovery figure compares the rail with its own mean at the end, so it
+does not show a rail that has not come back. After both input steps down
+the rail cycles between about 0.70 and 0.80 V, rising slowly and dropping
+fast, with a period of about 1 us until the end of the 5.2 us run, and
+after the input step up at 1 uA it falls from 0.948 V at the load's
+20 mV/us and undershoots. Neither case meets the 5 % recovery about the set
+point within the run (`doc/failures.rst` 9.29). The load steps return to
+within 5 % of 0.80 V, with a slow tail of a few mV per microsecond.
 
 ![Steps at tt](doc/steps_tt.png)
 
