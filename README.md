@@ -133,9 +133,9 @@ from the threshold-difference reference (2.2 to 2.4 us into the ramp bench
 at ss_cold and ff_hot, 1.9 us at tt), and at those two corners the rail is
 still relaxing on the clamp at 3 us. A settled figure near the end of a run
 (2.9 to 3.0 us) marks a rail that has not settled. `make startup-long`
-holds the tt case at 0 dBm for 8 us; its record (0.793 to 0.795 V) was made
-with the earlier reference and has not been run again. The plot is from the
-same sign-off run.
+holds the tt case at 0 dBm for 8 us, where the rail ends at 0.807 to
+0.810 V and settles at 4.12 us (record run of 2026-12-23 on commit 468c311,
+schematic, 604 s of CPU). The plot is from the same sign-off run.
 
 ![Start-up at tt](doc/startup_tt.png)
 
