@@ -203,8 +203,9 @@ what is missing and runs `make test`.
 
 Records too long for sign-off are make targets, and their figures are
 written into this README, failures too: `make steps` (load and input steps
-at tt, about 20 minutes on 3 cores) and `make startup-long` (the 0 dBm
-start-up held for 8 us at tt, about 15 minutes).
+at tt, about 11 minutes with `KAMORA_JOBS=6`, which runs the six cases on
+six cores) and `make startup-long` (the 0 dBm start-up held for 8 us at tt,
+about 10 minutes).
 
 ## 5. Run times
 
@@ -227,7 +228,9 @@ time points than gear at the project's tolerance (`doc/failures.rst` 1.3).
 Sign-off starts runs in row order, so the start-up rows come first among
 the project's rows, after the specification's own. The planted faults took
 76 s after the spec check, and the whole `.ci/run` took 28.8 minutes of wall
-time (1728 s).
+time (1728 s). A second fresh-clone run, of commit cedd5a0 with only the
+README and the records changed, gave the same figures in 1697 s (spec check
+1608 s, faults 71 s).
 
 ## 6. Layout of the project
 
