@@ -44,7 +44,8 @@ TRIM0.
 
 The table gives the figures of the specification's rows from the schematic,
 made by `signoff run signoff/kamora.toml` inside the fresh-clone `.ci/run`
-of commit 3f2a099 on this machine (2026-12-23). Every figure is a transistor-level schematic simulation. No
+of commit 3f2a099 on this machine (2026-12-23), and again of cedd5a0 with
+the same figures. Every figure is a transistor-level schematic simulation. No
 layout is drawn yet, so none is from an extracted netlist, and the model
 rows have no model yet. `signoff/pending` lists each row that is not met,
 with its figure. The margin is the distance from the worst figure to the
@@ -56,7 +57,7 @@ limit.
 | regulation              | 0.704 to 0.896 V | 0.7320 to 0.8612 V; 11 of 12 points   | 28.0 mV  | pending |
 | rail_trimmed_low, _high | 0.76 to 0.84 V   | 0.7809 to 0.7979 V; 20 of 24 points   | 20.9 mV  | pending |
 | setpoint                | 0.704 to 0.896 V | 0.7328 V, ff_hot (0.8592 V, ss_cold)  | 28.8 mV  | met     |
-| setpoint_mismatch       | 0.704 to 0.896 V | 0.7685 to 0.8370 V, tt, 30 seeds      | 58.9 mV  | met     |
+| setpoint_mismatch       | 0.704 to 0.896 V | 0.7685 to 0.8370 V, tt, 30 seeds      | 59.0 mV  | met     |
 | trim_span_down          | 14 % or more     | 15.8 %, tt                            | 1.8 %    | met     |
 | trim_span_up            | 14 % or more     | 14.75 %, tt                           | 0.75 %   | met     |
 | sensitivity             | 10 uA or more    | 22.1 uA, ss_cold                      | 12.1 uA  | met     |
