@@ -127,7 +127,7 @@ table gives the figures of the same fresh-clone sign-off run (schematic).
 
 VG_OV never turned on below the corner's static trip before the rail had
 reached it. At -10 dBm every corner now ends inside the window: with the
-ss_cold set point at 0.859 V, 43 mV under the overvoltage release, the rail
+ss_cold set point at 0.859 V, 42 mV under the overvoltage release, the rail
 no longer relaxes on the clamp there, although at 15 us it is still 25 mV
 above the set point. At 0 dBm the hold waits for REF_OK, which comes later
 from the threshold-difference reference (2.2 to 2.4 us into the ramp bench
