@@ -16,7 +16,7 @@ VFB       VFB      VFBSTEP  dc 0.35 ac 1
 VSTEP     VFBSTEP  0        dc 0 pulse(0 {vstep} 1u 1n 1n 5u 10u)
 
 XREF      RAILREF 0 VREF NBIAS REF_OK         reference
-XAMP      VFB VREF VOUT NBIAS RAILAMP 0       error_amp
+XAMP      VFB VREF VOUT NBIAS RAILAMP 0 0     error_amp
 XSHUNT    0 0 VOUT 0 0                        shunt_array
 CFLAG     REF_OK   0  5f
 

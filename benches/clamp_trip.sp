@@ -11,8 +11,8 @@ VSENSE  VRAIL  VCLAMP dc 0
 
 XREF    VRAIL  0 VREF NBIAS REF_OK              reference
 XDIV    VRAIL  0 VRAIL 0 0 0 0 VFB              trim_divider
-XAMP    VFB    VREF VG_REG NBIAS VRAIL 0        error_amp
-XCLAMP  VCLAMP 0 REF_OK VG_REG VG_OV            startup_clamp
+XAMP    VFB    VREF VG_REG NBIAS VRAIL 0 HOLD   error_amp
+XCLAMP  VCLAMP 0 REF_OK VG_REG VG_OV HOLD       startup_clamp
 XSHUNT  0 0 VG_REG VG_OV 0                      shunt_array
 
 *------------------------------------------------------------------------------

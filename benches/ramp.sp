@@ -18,9 +18,9 @@ RSOURCE   RAILSRC  VRAIL  100
 *------------------------------------------------------------------------------
 * TRIM=16: TRIM4 at the rail, the other bits at VSS.
 XREF      VRAIL 0 VREF NBIAS REF_OK                       reference
-XAMP      VFB VREF VG_REG NBIAS VRAIL 0                   error_amp
+XAMP      VFB VREF VG_REG NBIAS VRAIL 0 HOLD              error_amp
 XDIV      VRAIL 0 VRAIL 0 0 0 0 VFB                       trim_divider
-XCLAMP    VRAIL 0 REF_OK VG_REG VG_OV                     startup_clamp
+XCLAMP    VRAIL 0 REF_OK VG_REG VG_OV HOLD                startup_clamp
 XSHUNT    0 0 VG_REG VG_OV 0                              shunt_array
 
 .control

@@ -21,7 +21,7 @@ CNBIASLOW NBIASLOW    0  0.5p
 *------------------------------------------------------------------------------
 * Loads: amplifier on VREF and NBIAS, clamp input on REF_OK
 *------------------------------------------------------------------------------
-XAMP      VREF VREF VOUT NBIAS RAILAMP 0         error_amp
+XAMP      VREF VREF VOUT NBIAS RAILAMP 0 0       error_amp
 CLOAD     VOUT     0  2p
 CFLAG     REF_OK   0  5f
 

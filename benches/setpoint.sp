@@ -11,7 +11,7 @@ Kamora set point and trim span
 *------------------------------------------------------------------------------
 * Control chain
 *------------------------------------------------------------------------------
-xamp    vfb vref vout nbias vrail 0                 error_amp
+xamp    vfb vref vout nbias vrail 0 0               error_amp
 xref    vrail 0 vref nbias refok                    reference
 xdiv    vrail 0 t4 t3 t2 t1 t0 vfb                  trim_divider
 xshunt  0 0 vout 0 0                                shunt_array

@@ -11,12 +11,12 @@ VSENSE  VRAIL  VCLAMP dc 0
 
 XREF    VRAIL  0 VREF NBIAS REF_OK              reference
 XDIV    VRAIL  0 VRAIL 0 0 0 0 VFB              trim_divider
-XAMP    VFB    VREF VG_REG NBIAS VRAIL 0        error_amp
-XCLAMP  VCLAMP 0 REF_OK VG_REG VG_OV            startup_clamp
+XAMP    VFB    VREF VG_REG NBIAS VRAIL 0 HOLD   error_amp
+XCLAMP  VCLAMP 0 REF_OK VG_REG VG_OV HOLD       startup_clamp
 XSHUNT  0 0 VG_REG VG_OV 0                      shunt_array
 
 * released latch for the runs that start at 0.80 V
-.nodeset v(xclamp.hold)=0 v(xclamp.released)=0.8
+.nodeset v(hold)=0 v(xclamp.released)=0.8
 
 *------------------------------------------------------------------------------
 * Slow ramp, brown-out, load-step dip, idle current and zero starts
@@ -27,7 +27,7 @@ set num_threads=1
 * 0 V to 0.85 V and back at 0.43 mV/us
 alter @VRAIL[pwl] = [ 0 0 2m 0.85 2.2m 0.85 4.2m 0 ]
 tran 200n 4.2m
-let held = v(xclamp.hold) - v(vrail) / 2
+let held = v(hold) - v(vrail) / 2
 meas tran release_v find v(vrail) when held = 0 fall = 1 td = 1m
 meas tran rearm_v find v(vrail) when held = 0 rise = 1 td = 2.2m
 set release_level = "$&release_v"
@@ -35,7 +35,7 @@ set release_level = "$&release_v"
 * 0.80 V down to 0.45 V and back within 1 us, from the released state
 alter @VRAIL[pwl] = [ 0 0.8 2u 0.8 2.5u 0.45 3u 0.8 6u 0.8 ]
 tran 1n 6u
-let held = v(xclamp.hold) - v(vrail) / 2
+let held = v(hold) - v(vrail) / 2
 meas tran brownout_high max held from = 2u to = 4u
 let brownout_rearmed = 0
 if brownout_high > 0
@@ -46,7 +46,7 @@ echo "brownout_rearmed = $&brownout_rearmed"
 * load-step dip to 0.65 V
 alter @VRAIL[pwl] = [ 0 0.8 2u 0.8 4u 0.65 6u 0.65 8u 0.8 10u 0.8 ]
 tran 2n 10u
-let held = v(xclamp.hold) - v(vrail) / 2
+let held = v(hold) - v(vrail) / 2
 meas tran dip_high max held from = 2u to = 10u
 let dip_rearmed = 0
 if dip_high > 0
@@ -70,7 +70,7 @@ echo "clamp_ua = $&clamp_ua"
 alter @VRAIL[pwl] = [ 0 0 8.5u 0.85 10.5u 0.85 ]
 tran 4n 10.5u uic
 let ov_on = (v(vg_ov) gt (v(vrail) / 2)) and (v(vg_ov) gt 0.1)
-let held = v(xclamp.hold) gt (v(vrail) / 2)
+let held = v(hold) gt (v(vrail) / 2)
 let checked = (v(vrail) gt 0.3) and (v(vrail) lt ($release_level - 0.01))
 let dropped = checked and not held
 meas tran ov_peak_slow max ov_on
@@ -83,7 +83,7 @@ echo "zero_held_slow = $&zero_held_slow"
 alter @VRAIL[pwl] = [ 0 0 0.85u 0.85 2.85u 0.85 ]
 tran 1n 2.85u uic
 let ov_on = (v(vg_ov) gt (v(vrail) / 2)) and (v(vg_ov) gt 0.1)
-let held = v(xclamp.hold) gt (v(vrail) / 2)
+let held = v(hold) gt (v(vrail) / 2)
 let checked = (v(vrail) gt 0.3) and (v(vrail) lt ($release_level - 0.01))
 let dropped = checked and not held
 meas tran ov_peak_mid max ov_on
@@ -96,7 +96,7 @@ echo "zero_held_mid = $&zero_held_mid"
 alter @VRAIL[pwl] = [ 0 0 0.2125u 0.85 2.2125u 0.85 ]
 tran 0.5n 2.2125u uic
 let ov_on = (v(vg_ov) gt (v(vrail) / 2)) and (v(vg_ov) gt 0.1)
-let held = v(xclamp.hold) gt (v(vrail) / 2)
+let held = v(hold) gt (v(vrail) / 2)
 let checked = (v(vrail) gt 0.3) and (v(vrail) lt ($release_level - 0.01))
 let dropped = checked and not held
 meas tran ov_peak_fast max ov_on

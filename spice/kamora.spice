@@ -37,9 +37,9 @@ XCSTORE5 VRAIL VSS            cap_cmim w=74.54u l=74.54u
 XCSTORE6 VRAIL VSS            cap_cmim w=74.54u l=74.54u
 
 * control
-XAMP     VFB VREF VG_REG NBIAS VRAIL VSS                 error_amp
+XAMP     VFB VREF VG_REG NBIAS VRAIL VSS HOLD            error_amp
 XREF     VRAIL VSS VREF NBIAS REF_OK                     reference
-XCLAMP   VRAIL VSS REF_OK VG_REG VG_OV                   startup_clamp
+XCLAMP   VRAIL VSS REF_OK VG_REG VG_OV HOLD              startup_clamp
 XDIV     VRAIL VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VFB     trim_divider
 
 .ends kamora

@@ -13,6 +13,7 @@ C {opin.sym} -160 -900 0 0 {name=p_VOUT lab=VOUT}
 C {ipin.sym} -160 -870 0 0 {name=p_NBIAS lab=NBIAS}
 C {iopin.sym} -160 -840 0 0 {name=p_VRAIL lab=VRAIL}
 C {iopin.sym} -160 -810 0 0 {name=p_VSS lab=VSS}
+C {ipin.sym} -160 -780 0 0 {name=p_HOLD lab=HOLD}
 T {------------------------------------------------------------
 Input pair
 ------------------------------------------------------------} 0 -1000 0 0 0.3 0.3 {}

@@ -29,5 +29,8 @@ T {VRAIL} -75 4 0 0 0.2 0.2 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
 L 7 -80 30 -100 30 {}
 T {VSS} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=HOLD dir=in}
+L 7 -80 50 -100 50 {}
+T {HOLD} -75 44 0 0 0.2 0.2 {}
 T {@symname} -40 85 0 0 0.3 0.3 {}
 T {@name} -40 -100 0 0 0.2 0.2 {}

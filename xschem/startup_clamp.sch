@@ -12,6 +12,7 @@ C {iopin.sym} -160 -930 0 0 {name=p_VSS lab=VSS}
 C {ipin.sym} -160 -900 0 0 {name=p_REF_OK lab=REF_OK}
 C {opin.sym} -160 -870 0 0 {name=p_VG_REG lab=VG_REG}
 C {opin.sym} -160 -840 0 0 {name=p_VG_OV lab=VG_OV}
+C {opin.sym} -160 -810 0 0 {name=p_HOLD lab=HOLD}
 T {------------------------------------------------------------
 Overvoltage trip, rail alone
 ------------------------------------------------------------} 0 -860 0 0 0.3 0.3 {}
@@ -584,7 +585,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 990 0 1 {name=l101 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 220 990 0 1 {name=l101 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 180 1020 0 0 {name=l102 sig_type=std_logic lab=RAILOK}
 C {lab_pin.sym} 220 1050 0 1 {name=l103 sig_type=std_logic lab=LATX}
 C {lab_pin.sym} 220 1020 0 1 {name=l104 sig_type=std_logic lab=VSS}
@@ -622,7 +623,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 990 0 1 {name=l113 sig_type=std_logic lab=VRAIL}
 C {lab_pin.sym} 480 1020 0 0 {name=l114 sig_type=std_logic lab=RAILOK}
-C {lab_pin.sym} 520 1050 0 1 {name=l115 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 520 1050 0 1 {name=l115 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 520 1020 0 1 {name=l116 sig_type=std_logic lab=VRAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1020 0 0 {name=MLATP2
 l=0.5u
@@ -634,7 +635,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 820 990 0 1 {name=l117 sig_type=std_logic lab=LATY}
 C {lab_pin.sym} 780 1020 0 0 {name=l118 sig_type=std_logic lab=REF_OK}
-C {lab_pin.sym} 820 1050 0 1 {name=l119 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 820 1050 0 1 {name=l119 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 820 1020 0 1 {name=l120 sig_type=std_logic lab=VRAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1180 0 0 {name=MLATP3
 l=0.5u
@@ -655,7 +656,7 @@ l=3u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 950 1070 0 1 {name=l125 sig_type=std_logic lab=VRAIL}
-C {lab_pin.sym} 950 1130 0 1 {name=l126 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 950 1130 0 1 {name=l126 sig_type=std_logic lab=HOLD}
 T {hold starts at the rail} 990 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1180 0 0 {name=MLAT4N
 l=0.5u
@@ -666,7 +667,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1120 1150 0 1 {name=l127 sig_type=std_logic lab=released}
-C {lab_pin.sym} 1080 1180 0 0 {name=l128 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1080 1180 0 0 {name=l128 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1120 1210 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 1180 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1020 0 0 {name=MLAT4P
@@ -678,7 +679,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1120 990 0 1 {name=l131 sig_type=std_logic lab=VRAIL}
-C {lab_pin.sym} 1080 1020 0 0 {name=l132 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1080 1020 0 0 {name=l132 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1120 1050 0 1 {name=l133 sig_type=std_logic lab=released}
 C {lab_pin.sym} 1120 1020 0 1 {name=l134 sig_type=std_logic lab=VRAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MHOLD
@@ -690,7 +691,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 1070 0 1 {name=l135 sig_type=std_logic lab=VG_REG}
-C {lab_pin.sym} 1380 1100 0 0 {name=l136 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1380 1100 0 0 {name=l136 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1420 1130 0 1 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1100 0 1 {name=l138 sig_type=std_logic lab=VSS}
 T {MHOLD must sink the amplifier's output source

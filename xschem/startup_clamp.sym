@@ -26,5 +26,8 @@ T {VG_REG} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=VG_OV dir=out}
 L 7 80 20 100 20 {}
 T {VG_OV} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=HOLD dir=out}
+L 7 80 40 100 40 {}
+T {HOLD} 75 34 0 1 0.2 0.2 {}
 T {@symname} -40 65 0 0 0.3 0.3 {}
 T {@name} -40 -80 0 0 0.2 0.2 {}

@@ -19,9 +19,9 @@ CONTROL_SETTLE = 5e-6
 def control_deck(code, rail, nodeset):
     trims = " ".join("vrail" if (code >> bit) & 1 else "0" for bit in range(4, -1, -1))
     return f"""
-xamp   vfb vref vg_reg nbias vrail 0 error_amp
+xamp   vfb vref vg_reg nbias vrail 0 hold error_amp
 xref   vrail 0 vref nbias ref_ok reference
-xclamp vrail 0 ref_ok vg_reg vg_ov startup_clamp
+xclamp vrail 0 ref_ok vg_reg vg_ov hold startup_clamp
 xdiv   vrail 0 {trims} vfb trim_divider
 xshunt 0 0 vg_reg vg_ov 0 shunt_array
 {nodeset}
@@ -120,9 +120,9 @@ def bench_loop_ac(bench, code=16):
     trims = " ".join("vrail" if (code >> bit) & 1 else "0" for bit in range(4, -1, -1))
     caps = "\n".join(f"xcstore{index} plant 0 cap_cmim w=74.54u l=74.54u" for index in range(1, 7))
     body = f"""
-xamp   vfb vref vg_reg nbias vrail 0 error_amp
+xamp   vfb vref vg_reg nbias vrail 0 hold error_amp
 xref   vrail 0 vref nbias ref_ok reference
-xclamp vrail 0 ref_ok vg_reg vg_ov startup_clamp
+xclamp vrail 0 ref_ok vg_reg vg_ov hold startup_clamp
 xdiv   vrail 0 {trims} vfb trim_divider
 xshunt 0 0 vg_reg vg_ov 0 shunt_array
 .nodeset {nodeset}

@@ -33,7 +33,7 @@ VG_GRID       = (0.0, 0.25, 0.4, 0.5, 0.6, 0.7)
 REFINE        = 4
 CAP_SCALE     = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 RF_NODES      = ("rfp", "rfn")
-CONTROL_NETS  = ("vg_reg", "vg_ov", "vfb", "vref", "nbias", "ref_ok")
+CONTROL_NETS  = ("vg_reg", "vg_ov", "vfb", "vref", "nbias", "ref_ok", "hold")
 CONTROL_CELLS = {"xamp": "error_amp", "xref": "reference", "xclamp": "startup_clamp", "xdiv": "trim_divider"}
 # Miller capacitor of the error amplifier, plate to plate
 MILLER        = ("xamp.out1", "xamp.zero")
@@ -42,7 +42,7 @@ INTEGRATOR_HZ = 1e3         # well below the amplifier zero, above its dominant 
 # latch state of the start-up clamp once the hold is released, for DC runs
 ACTIVE_MARGIN = 0.002       # V each side of the output's rising edge
 EDGE_SHARE    = 0.1
-RELEASED      = {"xclamp.hold": 0.0, "xclamp.released": 0.8}
+RELEASED      = {"hold": 0.0, "xclamp.released": 0.8}
 
 
 class Bench:
@@ -96,9 +96,9 @@ class Bench:
         guided = RELEASED if guide is None else guide.nodes_at(stop)
         nodeset = " ".join(f"v({node})={value:.6g}" for node, value in guided.items())
         body = f"""
-xamp   vfb vref vg_reg nbias vrail 0 error_amp
+xamp   vfb vref vg_reg nbias vrail 0 hold error_amp
 xref   vrail 0 vref nbias ref_ok reference
-xclamp vrail 0 ref_ok vg_reg vg_ov startup_clamp
+xclamp vrail 0 ref_ok vg_reg vg_ov hold startup_clamp
 xdiv   vrail 0 t4 t3 t2 t1 t0 vfb trim_divider
 xshunt 0 0 vg_reg vg_ov 0 shunt_array
 igate  vg_reg 0 {gate_ua:.6g}u
@@ -293,9 +293,9 @@ wrdata {name}.txt {' '.join(saved)}
         trims = " ".join("vrail" if bit else "0" for bit in bits)
         nodeset = " ".join(f"v({node})={value:.6f}" for node, value in control.nodes_at(rail).items())
         body = f"""
-xamp   vfb vref vg_reg nbias vrail 0 error_amp
+xamp   vfb vref vg_reg nbias vrail 0 hold error_amp
 xref   vrail 0 vref nbias ref_ok reference
-xclamp vrail 0 ref_ok vg_reg vg_ov startup_clamp
+xclamp vrail 0 ref_ok vg_reg vg_ov hold startup_clamp
 xdiv   vrail 0 {trims} vfb trim_divider
 xshunt 0 0 vg_reg vg_ov 0 shunt_array
 vrail  vrail 0 dc {rail:.7f} ac 1

@@ -29,7 +29,7 @@ STEP_AFTER    = 5.2e-6
 LOAD_EDGE     = 10e-9
 ENVELOPE_EDGE = 1e-6
 TEN_DB        = 10 ** 0.5   # amplitude ratio of 10 dB
-WATCHED       = ("xdut.ref_ok", "xdut.xclamp.hold")
+WATCHED       = ("xdut.ref_ok", "xdut.hold")
 GATE_FLOOR    = 0.1         # V; below it a gate counts as off at any rail
 
 
@@ -109,9 +109,9 @@ def clamp_levels(bench):
     ramp_time = (1.25 - 0.80) / (CLAMP_SLOPE * 1e3)
     body = f"""
 xref   vrail 0 vref nbias ref_ok reference
-xclamp vrail 0 ref_ok vg_reg vg_ov startup_clamp
+xclamp vrail 0 ref_ok vg_reg vg_ov hold startup_clamp
 xshunt 0 0 vg_reg vg_ov 0 shunt_array
-xamp   vfb vref vg_reg nbias vrail 0 error_amp
+xamp   vfb vref vg_reg nbias vrail 0 hold error_amp
 xdiv   vrail 0 vrail 0 0 0 0 vfb trim_divider
 vrail  vrail 0 pwl(0 0.8 20u 0.8 {20e-6 + ramp_time:.6e} 1.25 {20e-6 + 2 * ramp_time:.6e} 0.8)
 .control
@@ -199,7 +199,7 @@ def step_case(folder, name):
     recovery = float("nan") if settle is None else settle * 1e6
     return {"case": name, "rail_before_v": before, "rail_final_v": final, "recovery_us": recovery,
             "rail_peak_v": measure.peak(times, values), "rail_low_v": -measure.peak(times, [-v for v in values]),
-            "hold_rearmed": rearmed_after(times, values, table["v(xdut.xclamp.hold)"], STEP_BEFORE)}
+            "hold_rearmed": rearmed_after(times, values, table["v(xdut.hold)"], STEP_BEFORE)}
 
 
 def bench_steps(bench):
