@@ -9,7 +9,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM    := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 VERILATOR := verilator --binary -j 2 -Wall -Wno-fatal
 
-.PHONY: all netlists model regulate test unit signoff plots steps startup-long clean
+.PHONY: all netlists model regulate test unit signoff plots steps smallstep startup-long clean
 
 # -----------------------------------------------------------------------------
 # Main job: whole circuit at typical
@@ -65,6 +65,11 @@ plots:
 steps: all
 	signoff sim benches/records.toml steps --corner tt --out $(BUILD)/records/steps
 	python3 scripts/plot_transient.py steps
+
+# 1 dB input steps at tt beside loop_ac, written to doc/smallstep_tt.csv and .png
+smallstep: all
+	signoff sim benches/records.toml smallstep --corner tt --out $(BUILD)/records/smallstep
+	python3 scripts/plot_transient.py smallstep
 
 # 0 dBm and 1 uA start-up held for 8 us, so the rail is seen after the window row
 startup-long: all

@@ -2,8 +2,10 @@
 # plot_transient.py  start-up and step plots for the README
 # =============================================================================
 # Start-up: reads the startup runs at tt that signoff leaves under
-# build/signoff/kamora/spec/startup. Steps: reads the runs of make steps
-# under build/records/steps/spec/steps/tt.
+# build/signoff/kamora/spec/startup. Steps and small steps: read the runs of
+# make steps and make smallstep under build/records/NAME/spec/NAME/tt and
+# the set points in doc/NAME_tt.csv.
+import csv
 import sys
 from pathlib import Path
 
@@ -13,8 +15,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kamora import spicerun  # noqa: E402
-from kamora.transient import STEP_BEFORE, STEP_CASES  # noqa: E402
+from kamora import measure, spicerun  # noqa: E402
+from kamora.railbench import PERIOD  # noqa: E402
+from kamora.transient import SETTLE_BAND, SMALL_CASES, STEP_BEFORE, STEP_CASES  # noqa: E402
 
 START_POINTS = [("-10", "10", "-10 dBm, 10 uA"), ("0", "1", "0 dBm, 1 uA")]
 
@@ -44,20 +47,43 @@ def startup(report=Path("build/signoff/kamora/spec/startup"), out=Path("doc/star
     figure.savefig(out, dpi=80)
 
 
-def steps(report=Path("build/records/steps/spec/steps/tt"), out=Path("doc/steps_tt.png")):
-    figure, axis = plt.subplots(1, 1, figsize=(6.4, 3.6))
-    for name in STEP_CASES:
-        table = only_run(report / name, "*step.txt")
-        time = [(value - STEP_BEFORE) * 1e6 for value in table["time"]]
-        axis.plot(time, table["v(vrail)"], linewidth=0.6, label=name.replace("_", " "))
-    axis.axhspan(0.76, 0.84, color="0.92")
-    axis.set_xlabel("time after the step starts (us)")
-    axis.set_ylabel("VRAIL (V)")
-    axis.legend(fontsize=6, ncol=2)
-    axis.set_title("Load and 10 dB input steps at tt, schematic (make steps)", fontsize=9)
+def set_points(record):
+    with open(record) as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        return {row["case"]: float(row["rail_before_v"]) for row in rows}
+
+
+def stepped(name, cases, title):
+    """Carrier-cycle means of the rail and VG_REG of every case, each rail
+    with its own 5% band."""
+    report = Path(f"build/records/{name}/spec/{name}/tt")
+    points = set_points(Path(f"doc/{name}_tt.csv"))
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    for case in cases:
+        table = only_run(report / case, "*step.txt")
+        centres, rail = measure.cycle_means(table["time"], table["v(vrail)"], PERIOD, 0.0)
+        _, vg_reg = measure.cycle_means(table["time"], table["v(xdut.vg_reg)"], PERIOD, 0.0)
+        time = [(value - STEP_BEFORE) * 1e6 for value in centres]
+        line, = upper.plot(time, rail, linewidth=0.6, label=case.replace("_", " "))
+        lower.plot(time, vg_reg, linewidth=0.6, color=line.get_color())
+        for edge in (1 - SETTLE_BAND, 1 + SETTLE_BAND):
+            upper.axhline(points[case] * edge, color=line.get_color(), linewidth=0.5, linestyle=":")
+    upper.set_ylabel("VRAIL (V)")
+    lower.set_ylabel("VG_REG (V)")
+    lower.set_xlabel("time after the step starts (us)")
+    upper.legend(fontsize=6, ncol=2)
+    upper.set_title(f"{title} at tt, schematic (make {name}), cycle means, dotted: 5% of the set point", fontsize=8)
     figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    figure.savefig(f"doc/{name}_tt.png", dpi=80)
+
+
+def steps():
+    stepped("steps", STEP_CASES, "Load and 10 dB input steps")
+
+
+def smallstep():
+    stepped("smallstep", SMALL_CASES, "1 dB input steps")
 
 
 if __name__ == "__main__":
-    {"startup": startup, "steps": steps}[sys.argv[1]]()
+    {"startup": startup, "steps": steps, "smallstep": smallstep}[sys.argv[1]]()

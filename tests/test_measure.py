@@ -1,6 +1,7 @@
 # =============================================================================
 # test_measure.py  known answers for the waveform measurements
 # =============================================================================
+import cmath
 import math
 
 import pytest
@@ -141,3 +142,97 @@ def test_worst_in_both_orders():
 def test_garbled_series_fails(times, values):
     with pytest.raises(MeasureError):
         measure.average(times, values, 0.0, 1.0)
+
+
+# -----------------------------------------------------------------------------
+# Cycle means, ring extremes and the second-order margin
+# -----------------------------------------------------------------------------
+
+CARRIER = 1 / 915e6
+
+
+def test_cycle_means_drop_the_ripple_and_keep_a_ramp():
+    times = [index * CARRIER / 8 for index in range(8 * 200 + 1)]
+    values = [0.8 + 1e5 * time + 0.02 * math.sin(4 * math.pi * time / CARRIER) for time in times]
+    centres, means = measure.cycle_means(times, values, CARRIER, 10 * CARRIER)
+    assert len(centres) == 190
+    for centre, mean in zip(centres, means):
+        assert mean == pytest.approx(0.8 + 1e5 * centre, abs=1e-9)
+
+
+def test_cycle_means_start_between_points():
+    # 0 V, then 1 V from 1.5 cycles on: the second cycle from 0.5 is half on
+    times = [index * CARRIER / 8 for index in range(8 * 10 + 1)]
+    values = [1.0 if time >= 1.5 * CARRIER else 0.0 for time in times]
+    _, means = measure.cycle_means(times, values, CARRIER, 0.5 * CARRIER, 3.5 * CARRIER)
+    assert means == pytest.approx([1 / 16, 1.0, 1.0], abs=1e-9)
+
+
+def test_cycle_means_garbled_fail():
+    times = [index * CARRIER / 8 for index in range(81)]
+    with pytest.raises(MeasureError):
+        measure.cycle_means(times, [0.8] * 80, CARRIER, 0.0)
+    with pytest.raises(MeasureError):
+        measure.cycle_means(times, [0.8] * 80 + [math.nan], CARRIER, 0.0)
+    with pytest.raises(MeasureError):
+        measure.cycle_means(times, [0.8] * 81, CARRIER, 9.5 * CARRIER)
+    with pytest.raises(MeasureError):
+        measure.cycle_means(times, [0.8] * 81, CARRIER, -CARRIER)
+
+
+def test_ring_extremes_leave_out_the_approach():
+    series = [-1.0, -0.5, 0.3, 0.5, 0.2, -0.2, -0.1, 0.0]
+    assert measure.ring_extremes(series, 0.0, 0.05) == pytest.approx([0.5, -0.2])
+    assert measure.ring_extremes([-value for value in series], 0.0, 0.05) == pytest.approx([-0.5, 0.2])
+
+
+def test_ring_extremes_from_rest_count_the_first_swing():
+    series = [0.8, 0.5, 0.7, 1.0, 0.9]
+    assert measure.ring_extremes(series, 0.8, 0.05) == pytest.approx([-0.3, 0.2])
+
+
+def test_ring_extremes_leave_out_a_swing_still_rising():
+    assert measure.ring_extremes([0.0, -0.3, 0.0, 0.1, 0.2], 0.0, 0.05) == pytest.approx([-0.3])
+
+
+def test_ring_extremes_ignore_swings_below_the_floor():
+    series = [-1.0, -0.2, 0.04, -0.03, 0.04, 0.0]
+    assert measure.ring_extremes(series, 0.0, 0.05) == []
+
+
+def test_ring_extremes_garbled_fail():
+    with pytest.raises(MeasureError):
+        measure.ring_extremes([0.0, math.nan, 1.0], 0.0, 0.05)
+    with pytest.raises(MeasureError):
+        measure.ring_extremes([], 0.0, 0.05)
+    with pytest.raises(MeasureError):
+        measure.ring_extremes([0.0, 1.0], 0.0, 0.0)
+
+
+def loop_margin(damping):
+    """Phase margin of T(s) = wn^2 / (s (s + 2 zeta wn)), from its crossover."""
+    low, high = 1e-6, 1e3
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(1 / (1j * middle * (1j * middle + 2 * damping))) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 + math.degrees(cmath.phase(1 / (1j * low * (1j * low + 2 * damping))))
+
+
+@pytest.mark.parametrize("damping", [0.2, 0.5, 0.7])
+def test_second_order_margin(damping):
+    ratio = math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+    assert measure.second_order_margin(ratio) == pytest.approx(loop_margin(damping), abs=0.05)
+
+
+def test_second_order_margin_known_value():
+    # zeta 0.5 rings with 16.3% between successive extremes, 51.8 degrees
+    assert measure.second_order_margin(0.16303) == pytest.approx(51.83, abs=0.02)
+
+
+@pytest.mark.parametrize("ratio", [0.0, 1.0, 1.3, -0.2])
+def test_second_order_margin_needs_a_decaying_ring(ratio):
+    with pytest.raises(MeasureError):
+        measure.second_order_margin(ratio)

@@ -2,6 +2,7 @@
 # test_transient.py  clamp events and settling in start-up runs
 # =============================================================================
 import math
+import random
 
 import pytest
 
@@ -152,3 +153,226 @@ def test_final_extremes_need_a_window():
     times = [index * 1e-9 for index in range(11)]
     with pytest.raises(MeasureError):
         transient.final_extremes(times, [0.8] * 11, window=10e-9)
+
+
+# -----------------------------------------------------------------------------
+# Recovery against the set point
+# -----------------------------------------------------------------------------
+
+STEP = round(1e-6 / transient.PERIOD * 4) * transient.PERIOD / 4
+
+
+def stepped(deviation, before=0.8, after=7.2e-6, ripple=0.01, step=STEP):
+    """before until step, then before plus deviation(time after step), with
+    ripple at twice the carrier."""
+    period = transient.PERIOD
+    count = int((step + after) / period * 4)
+    times = [index * period / 4 for index in range(count + 1)]
+    values = [before + (deviation(time - step) if time > step else 0.0)
+              + ripple * math.sin(4 * math.pi * time / period) for time in times]
+    return times, values
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_of_a_ring(sign):
+    # 0.1 V e^-t cos(2 pi t), t in us: |dev| last falls through the 0.04 V band at 0.6171 us
+    times, rail = stepped(lambda t: sign * 0.1 * math.exp(-t / 1e-6) * math.cos(2 * math.pi * 1e6 * t))
+    set_point, settle = transient.recovery(times, rail, STEP)
+    assert set_point == pytest.approx(0.8, abs=1e-5)
+    assert settle == pytest.approx(0.6171e-6, abs=3e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_of_a_creep(sign):
+    # 0.1 V e^(-t/3us) enters the 0.04 V band at 3 us ln 2.5
+    times, rail = stepped(lambda t: sign * 0.1 * math.exp(-t / 3e-6))
+    _, settle = transient.recovery(times, rail, STEP)
+    assert settle == pytest.approx(3e-6 * math.log(2.5), abs=3e-9)
+
+
+def test_recovery_is_against_the_rail_before_the_step():
+    # the rail settles 60 mV low: inside 5% of its own end, outside 5% of its set point
+    times, rail = stepped(lambda t: -0.06 * (1 - math.exp(-t / 0.2e-6)))
+    set_point, settle = transient.recovery(times, rail, STEP)
+    assert set_point == pytest.approx(0.8, abs=1e-5)
+    assert settle is None
+
+
+@pytest.mark.parametrize("deviation", [
+    lambda t: 0.06 * math.sin(2 * math.pi * 6.25 / 7.2e-6 * t),
+    lambda t: -0.1 * math.exp(-t / 10e-6),
+])
+def test_no_recovery_for_a_rail_outside_at_the_end(deviation):
+    # the ring ends on its crest, the creep 49 mV low
+    times, rail = stepped(deviation)
+    assert transient.recovery(times, rail, STEP)[1] is None
+
+
+def test_ring_inside_at_the_end_reads_its_last_entry():
+    # 60 mV at 0.868 MHz, ending 0.1 us after a zero crossing
+    frequency = 6.0 / 7.1e-6
+    times, rail = stepped(lambda t: 0.06 * math.sin(2 * math.pi * frequency * t))
+    entry = (6.0 - math.asin(2 / 3) / (2 * math.pi)) / frequency
+    assert transient.recovery(times, rail, STEP)[1] == pytest.approx(entry, abs=3e-9)
+
+
+def test_recovery_inside_the_band_throughout():
+    times, rail = stepped(lambda t: 0.02 * math.sin(2 * math.pi * 1e6 * t))
+    assert transient.recovery(times, rail, STEP)[1] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_slowest_recovery():
+    assert transient.slowest([1.2, 3.4]) == 3.4
+    assert transient.slowest([3.4, 1.2]) == 3.4
+    assert transient.slowest([1.2, None]) is None
+    assert transient.slowest([None, 1.2]) is None
+    with pytest.raises(MeasureError):
+        transient.slowest([])
+
+
+def test_recovery_garbled_fails():
+    times, rail = stepped(lambda t: 0.0, after=1e-6)
+    with pytest.raises(MeasureError):
+        transient.recovery(times, rail[:-1], STEP)
+    with pytest.raises(MeasureError):
+        transient.recovery(times, rail[:10] + [math.nan] + rail[11:], STEP)
+    with pytest.raises(MeasureError):
+        transient.recovery(times, rail, times[-1])
+
+
+# -----------------------------------------------------------------------------
+# VG_REG overshoot and ring
+# -----------------------------------------------------------------------------
+
+def second_order(move, damping, natural_hz=2e6):
+    """Step response of a second-order loop, move in V."""
+    omega = 2 * math.pi * natural_hz
+    damped = omega * math.sqrt(1 - damping ** 2)
+
+    def deviation(time):
+        decay = math.exp(-damping * omega * time)
+        return move * (1 - decay * (math.cos(damped * time) + damping * omega / damped * math.sin(damped * time)))
+    return deviation
+
+
+@pytest.mark.parametrize("move", [0.05, -0.05])
+def test_overshoot_of_a_second_order_step(move):
+    # zeta 0.3 overshoots by e^(-pi 0.3 / sqrt(0.91)) = 37.2% of the move
+    times, vg = stepped(second_order(move, 0.3), before=0.4, after=3e-6)
+    before, final, beyond = transient.overshoot(times, vg, STEP)
+    assert before == pytest.approx(0.4, abs=1e-5)
+    assert final == pytest.approx(0.4 + move, abs=1e-5)
+    assert beyond == pytest.approx(0.3723 * 0.05, abs=0.2e-3)
+
+
+def test_no_overshoot_for_a_monotonic_step_or_a_kick_back():
+    times, vg = stepped(lambda t: 0.05 * (1 - math.exp(-t / 0.3e-6)), before=0.4, after=3e-6)
+    assert transient.overshoot(times, vg, STEP)[2] == pytest.approx(0.0, abs=1e-5)
+    # a 20 mV dip against the move before the rise is no overshoot
+    times, vg = stepped(lambda t: 0.05 * (1 - math.exp(-t / 0.3e-6)) - 0.07 * math.exp(-t / 0.1e-6),
+                        before=0.4, after=3e-6)
+    assert transient.overshoot(times, vg, STEP)[2] == pytest.approx(0.0, abs=1e-5)
+
+
+def test_overshoot_needs_a_move():
+    times, vg = stepped(lambda t: 0.3e-3, before=0.4, after=3e-6)
+    with pytest.raises(MeasureError):
+        transient.overshoot(times, vg, STEP)
+
+
+@pytest.mark.parametrize("move", [0.05, -0.05])
+def test_ring_ratio_of_a_second_order_step(move):
+    times, vg = stepped(second_order(move, 0.3), before=0.4, after=3e-6)
+    _, final, _ = transient.overshoot(times, vg, STEP)
+    assert transient.ring_ratio(times, vg, STEP, final) == pytest.approx(0.3723, abs=0.005)
+
+
+def test_ring_ratio_of_a_rail_disturbance():
+    # a dip of e^(-t/0.4us) sin(2 pi 1MHz t): successive extremes e^-1.25 apart
+    times, rail = stepped(lambda t: -0.03 * math.exp(-t / 0.4e-6) * math.sin(2 * math.pi * 1e6 * t), after=3e-6)
+    assert transient.ring_ratio(times, rail, STEP, 0.8) == pytest.approx(math.exp(-1.25), abs=0.005)
+
+
+def test_no_ring_in_a_monotonic_step_with_noise():
+    # 0.3 mV of slow noise on an exponential approach is no ring
+    noise = random.Random(7)
+    times, vg = stepped(lambda t: 0.05 * (1 - math.exp(-t / 0.3e-6)), before=0.4, after=3e-6)
+    levels = [0.3e-3 * (2 * noise.random() - 1) for _ in range(int(len(times) / 40) + 1)]
+    vg = [value + levels[index // 40] for index, value in enumerate(vg)]
+    assert transient.ring_ratio(times, vg, STEP, 0.45) is None
+
+
+# -----------------------------------------------------------------------------
+# Fall of VG_REG after the hold's release
+# -----------------------------------------------------------------------------
+
+def start_up(vg_shape, releases=((3e-6, None),), stop=8e-6):
+    """Rail ramping to 0.8 V in 2 us, HOLD at the rail except from each
+    release to its re-arm, VG_REG from vg_shape, carrier ripple on both."""
+    period = transient.PERIOD
+    times = [index * period / 4 for index in range(int(stop / period * 4) + 1)]
+    rail = [min(0.4e6 * time, 0.8) for time in times]
+
+    def held(time):
+        return all(not (release <= time and (rearm is None or time < rearm)) for release, rearm in releases)
+    hold = [value if held(time) else 0.0 for time, value in zip(times, rail)]
+    vg = [vg_shape(time) + 0.01 * math.sin(4 * math.pi * time / period) for time in times]
+    return times, rail, hold, vg
+
+
+def piecewise(points):
+    def shape(time):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return points[-1][1] if time > points[-1][0] else points[0][1]
+    return shape
+
+
+def test_release_fall_reads_the_dip():
+    # 0.30 V at 3.5 us, 25 mV down by 3.7 us, then on to 0.40 V; 90% is 0.36 V
+    shape = piecewise([(0, 0), (3e-6, 0), (3.5e-6, 0.3), (3.7e-6, 0.275), (4.5e-6, 0.4), (8e-6, 0.4)])
+    assert transient.release_fall(*start_up(shape)) == pytest.approx(0.025, abs=0.5e-3)
+
+
+def test_release_fall_stops_at_ninety_percent():
+    # the 40 mV dip at 5 us comes after VG_REG has passed 0.36 V
+    shape = piecewise([(0, 0), (3e-6, 0), (4e-6, 0.4), (5e-6, 0.4), (5.1e-6, 0.36), (5.3e-6, 0.4), (8e-6, 0.4)])
+    assert transient.release_fall(*start_up(shape)) == pytest.approx(0.0, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.015, 0.025), (0.025, 0.015)])
+def test_release_fall_picks_the_larger_dip(first, second):
+    shape = piecewise([(0, 0), (3e-6, 0), (3.4e-6, 0.2), (3.5e-6, 0.2 - first), (3.8e-6, 0.3),
+                       (3.9e-6, 0.3 - second), (4.5e-6, 0.4), (8e-6, 0.4)])
+    assert transient.release_fall(*start_up(shape)) == pytest.approx(0.025, abs=0.5e-3)
+
+
+def test_release_fall_from_the_last_release():
+    # a 50 mV dip while the hold is released for the first time, 10 mV after the second release
+    shape = piecewise([(0, 0), (2.5e-6, 0), (2.7e-6, 0.2), (2.8e-6, 0.15), (3e-6, 0), (3.5e-6, 0), (3.8e-6, 0.3),
+                       (3.9e-6, 0.29), (4.5e-6, 0.4), (8e-6, 0.4)])
+    run = start_up(shape, releases=((2.5e-6, 3e-6), (3.5e-6, None)))
+    assert transient.release_fall(*run) == pytest.approx(0.010, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("releases", [(), ((3e-6, 7e-6),)])
+def test_no_release_fall_without_a_release(releases):
+    shape = piecewise([(0, 0), (3e-6, 0), (4e-6, 0.4), (8e-6, 0.4)])
+    with pytest.raises(transient.NoEvent):
+        transient.release_fall(*start_up(shape, releases=releases))
+
+
+def test_no_release_fall_when_vg_reg_never_rises():
+    # released at 7.9 us with VG_REG falling from 0.4 V to 0.1 V
+    shape = piecewise([(0, 0.4), (7.8e-6, 0.4), (8e-6, 0.1)])
+    with pytest.raises(transient.NoEvent):
+        transient.release_fall(*start_up(shape, releases=((7.9e-6, None),)))
+
+
+def test_release_fall_garbled_fails():
+    times, rail, hold, vg = start_up(piecewise([(0, 0), (3e-6, 0), (4e-6, 0.4), (8e-6, 0.4)]))
+    for broken in ((times, rail, hold[:-1], vg), (times, rail, hold, vg[:5] + [math.nan] + vg[6:])):
+        with pytest.raises(MeasureError) as raised:
+            transient.release_fall(*broken)
+        assert not isinstance(raised.value, transient.NoEvent)

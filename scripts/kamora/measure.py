@@ -1,6 +1,7 @@
 # =============================================================================
 # measure.py  waveform and sweep measurements for the benches
 # =============================================================================
+import bisect
 import math
 
 
@@ -136,6 +137,72 @@ def settle_time(times, values, final, band, start=0.0):
     edge = final + math.copysign(band, v0 - final)
     share = (edge - v0) / (v1 - v0) if v1 != v0 else 1.0
     return max(t0 + share * (t1 - t0), start) - start
+
+
+# -----------------------------------------------------------------------------
+# Cycle means and rings
+# -----------------------------------------------------------------------------
+
+def cycle_means(times, values, period, start, stop=None):
+    """(centres, means) of every whole cycle from start up to stop, or up to
+    the end of the waveform."""
+    times, values = _series(times, values)
+    stop = times[-1] if stop is None else stop
+    _window(times, values, start, stop)
+    count = int((stop - start) / period * (1 + 1e-9))
+    if count < 1:
+        raise MeasureError("the window holds no whole cycle")
+
+    # running integral, read between points on the linear pieces
+    area = [0.0]
+    for index in range(1, len(times)):
+        area.append(area[-1] + (times[index] - times[index - 1]) * (values[index] + values[index - 1]) / 2)
+
+    def integral(time):
+        index = min(max(bisect.bisect_right(times, time) - 1, 0), len(times) - 2)
+        width = time - times[index]
+        rate = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
+        return area[index] + width * (values[index] + rate * width / 2)
+
+    edges = [integral(start + index * period) for index in range(count + 1)]
+    centres = [start + (index + 0.5) * period for index in range(count)]
+    return centres, [(right - left) / period for left, right in zip(edges, edges[1:])]
+
+
+def ring_extremes(values, final, floor):
+    """Signed deviations from final at the extreme of each swing past it.
+
+    A swing starts where the deviation passes floor on the side opposite to
+    the last swing. A series that starts beyond floor starts in its approach,
+    which is no swing, and a last swing whose extreme is the last value has
+    not turned yet, so neither is counted."""
+    if floor <= 0:
+        raise MeasureError("floor must be positive")
+    deviations = [value - final for value in values]
+    if not deviations or any(math.isnan(value) or math.isinf(value) for value in deviations):
+        raise MeasureError("no finite values")
+    side = 0 if abs(deviations[0]) <= floor else math.copysign(1, deviations[0])
+    extremes, best = [], None
+    for index, deviation in enumerate(deviations):
+        if abs(deviation) > floor and deviation * side <= 0:
+            if best is not None:
+                extremes.append(best)
+            side, best = math.copysign(1, deviation), index
+        elif best is not None and deviation * side > deviations[best] * side:
+            best = index
+    if best is not None and best < len(deviations) - 1:
+        extremes.append(best)
+    return [deviations[index] for index in extremes]
+
+
+def second_order_margin(ratio):
+    """Phase margin (deg) of a second-order loop whose step response rings
+    with ratio between successive extremes, which lie half a period apart."""
+    if not 0 < ratio < 1:
+        raise MeasureError(f"a peak ratio of {ratio:g} is no decaying ring")
+    decrement = -math.log(ratio)
+    damping = decrement / math.hypot(math.pi, decrement)
+    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
 
 
 # -----------------------------------------------------------------------------

@@ -3,9 +3,9 @@
 # =============================================================================
 import argparse
 import csv
-import math
 import os
 import resource
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,10 +25,16 @@ FINAL_CHUNK   = 20          # carrier cycles averaged per final reading
 CLAMP_SLOPE   = 0.23        # mV/us, static against the detector taps
 CLAMP_MAX_STEP = 500e-9     # 0.12 mV of ramp a step; 50 ns read the same levels in 9x the time
 STEP_BEFORE   = 0.8e-6
-STEP_AFTER    = 5.2e-6
+STEP_AFTER    = 7.2e-6      # a 4 us recovery is followed by 3 us in the band
+SET_POINT_US  = 0.2         # window before a step for the set point
 LOAD_EDGE     = 10e-9
 ENVELOPE_EDGE = 1e-6
 TEN_DB        = 10 ** 0.5   # amplitude ratio of 10 dB
+ONE_DB        = 10 ** 0.05
+SMALL_EDGE    = 0.1e-6
+SMALL_AFTER   = 3.0e-6
+RING_FLOOR    = 0.5e-3      # V; smaller swings of a cycle mean are not read as a ring
+RELEASE_SHARE = 0.9         # VG_REG's share of its final value that ends the release read
 WATCHED       = ("xdut.ref_ok", "xdut.hold")
 GATE_FLOOR    = 0.1         # V; below it a gate counts as off at any rail
 
@@ -100,6 +106,95 @@ def final_extremes(times, rail, window=FINAL_US * 1e-6, chunk=FINAL_CHUNK * PERI
     return min(means), max(means)
 
 
+class NoEvent(measure.MeasureError):
+    """A run without the event that a figure is read from, so the figure is
+    left out and its row fails."""
+
+
+def before_mean(times, values, start, window=SET_POINT_US * 1e-6):
+    """Mean over the whole carrier cycles in window before start."""
+    cycles = max(int(round(window / PERIOD)), 1)
+    return measure.average(times, values, start - cycles * PERIOD, start)
+
+
+def recovery(times, rail, start):
+    """(set point, time after start at which the cycle-mean rail enters
+    SETTLE_BAND of the set point and stays there to the end). The time is
+    None where the last cycle ends outside the band."""
+    set_point = before_mean(times, rail, start)
+    band = SETTLE_BAND * set_point
+    centres, means = measure.cycle_means(times, rail, PERIOD, start)
+    if len(means) < 2:
+        raise measure.MeasureError("fewer than two cycles after the step")
+    if abs(means[-1] - set_point) > band:
+        return set_point, None
+    return set_point, measure.settle_time(centres, means, set_point, band, start)
+
+
+def slowest(recoveries):
+    """Longest of the recovery times, or None where any case never recovered."""
+    if not recoveries:
+        raise measure.MeasureError("no recovery times")
+    if any(time is None for time in recoveries):
+        return None
+    return max(recoveries)
+
+
+def overshoot(times, values, start, window=FINAL_US * 1e-6):
+    """(value before start, final value, largest cycle-mean excursion past
+    the final value in the direction of the move, or 0)."""
+    before = before_mean(times, values, start)
+    stop = times[-1]
+    final = measure.average(times, values, stop - window, stop)
+    if abs(final - before) < RING_FLOOR:
+        raise measure.MeasureError(f"a move of {abs(final - before) * 1e3:.2f} mV is too small for an overshoot")
+    direction = 1 if final > before else -1
+    _, means = measure.cycle_means(times, values, PERIOD, start)
+    return before, final, max(0.0, max(direction * (mean - final) for mean in means))
+
+
+def ring_ratio(times, values, start, final, floor=RING_FLOOR):
+    """Second extreme's deviation from final over the first's, of the
+    cycle means after start, as a magnitude; None where fewer than two
+    extremes pass floor."""
+    _, means = measure.cycle_means(times, values, PERIOD, start)
+    extremes = measure.ring_extremes(means, final, floor)
+    if len(extremes) < 2:
+        return None
+    return abs(extremes[1] / extremes[0])
+
+
+def release_fall(times, rail, hold, vg_reg, window=FINAL_US * 1e-6):
+    """Largest fall of the cycle-mean VG_REG below its running maximum, from
+    the hold's last release (HOLD falling through half the rail) until VG_REG
+    first reaches RELEASE_SHARE of its final mean."""
+    times, rail = measure._series(times, rail)
+    measure._series(times, hold)
+    measure._series(times, vg_reg)
+    margin = [level - value / 2 for value, level in zip(rail, hold)]
+    falls = [index for index in range(1, len(times)) if margin[index - 1] > 0 >= margin[index]]
+    if not falls:
+        raise NoEvent("the hold never released")
+    index = falls[-1]
+    if any(value > 0 for value in margin[index:]):
+        raise NoEvent("the hold is asserted again after its last release")
+    share = margin[index - 1] / (margin[index - 1] - margin[index])
+    release = times[index - 1] + share * (times[index] - times[index - 1])
+
+    stop = times[-1]
+    final = measure.average(times, vg_reg, stop - window, stop)
+    if final <= 0:
+        raise NoEvent(f"VG_REG ends at {final:.4f} V")
+    _, means = measure.cycle_means(times, vg_reg, PERIOD, release)
+    highest, fall = means[0], 0.0
+    for mean in means:
+        highest = max(highest, mean)
+        fall = max(fall, highest - mean)
+        if mean >= RELEASE_SHARE * final:
+            return fall
+    raise NoEvent(f"VG_REG never reaches {RELEASE_SHARE:.0%} of its final {final:.4f} V after the release")
+
+
 # -----------------------------------------------------------------------------
 # Static clamp levels at the corner
 # -----------------------------------------------------------------------------
@@ -161,6 +256,12 @@ def bench_startup(bench, stop_us=None):
     if early is not None:
         print(f"early_trip_rail_v = {early:.4f}")
     print(f"ov_hang_ns = {longest_on_below(times, rail, gate, release) * 1e9:.2f}")
+    try:
+        fall = release_fall(times, rail, table["v(xdut.hold)"], table["v(xdut.vg_reg)"])
+    except NoEvent as reason:
+        print(f"# no release_fall_mv: {reason}")
+    else:
+        print(f"release_fall_mv = {fall * 1e3:.3f}")
 
 
 # -----------------------------------------------------------------------------
@@ -178,72 +279,181 @@ STEP_CASES = {
 }
 
 
-def step_case(folder, name):
-    pin, load, load_end, envelope_end = STEP_CASES[name]
-    bench = Bench(folder / name)
+def step_run(folder, pin, load, load_end, envelope_end, edge, after):
+    """Whole circuit from its settled state, stepped at STEP_BEFORE."""
+    bench = Bench(folder)
     state = bench.settled_state(16, pin, load)
-    rail, vg = state["rail_v"], state["vg_reg_v"]
     if load_end is not None:
-        source = (f"pwl(0 {load}u {STEP_BEFORE:.4e} {load}u {STEP_BEFORE + LOAD_EDGE:.4e} {load_end}u)")
+        source = f"pwl(0 {load}u {STEP_BEFORE:.4e} {load}u {STEP_BEFORE + edge:.4e} {load_end}u)"
         envelope = None
     else:
         source = None
-        envelope = f"pwl(0 1 {STEP_BEFORE:.4e} 1 {STEP_BEFORE + ENVELOPE_EDGE:.4e} {envelope_end:.6f})"
-    cycles = int((STEP_BEFORE + STEP_AFTER) / PERIOD)
-    table = bench.whole_run(16, pin, load, rail, vg, state["control"], state["nodes"], "step", cycles=cycles,
-                            saved_extra=WATCHED, points=START_POINTS, method=LONG_METHOD, load=source,
-                            envelope=envelope)
-    times, values = table["time"], table["v(vrail)"]
-    final, settle = settle_after(times, values, STEP_BEFORE)
-    before = measure.average(times, values, STEP_BEFORE - 0.2e-6, STEP_BEFORE)
-    recovery = float("nan") if settle is None else settle * 1e6
-    return {"case": name, "rail_before_v": before, "rail_final_v": final, "recovery_us": recovery,
-            "rail_peak_v": measure.peak(times, values), "rail_low_v": -measure.peak(times, [-v for v in values]),
-            "hold_rearmed": rearmed_after(times, values, table["v(xdut.hold)"], STEP_BEFORE)}
+        envelope = f"pwl(0 1 {STEP_BEFORE:.4e} 1 {STEP_BEFORE + edge:.4e} {envelope_end:.6f})"
+    cycles = int((STEP_BEFORE + after) / PERIOD)
+    return bench.whole_run(16, pin, load, state["rail_v"], state["vg_reg_v"], state["control"], state["nodes"],
+                           "step", cycles=cycles, saved_extra=WATCHED, points=START_POINTS, method=LONG_METHOD,
+                           load=source, envelope=envelope)
 
 
-def bench_steps(bench):
+def step_case(folder, name):
+    pin, load, load_end, envelope_end = STEP_CASES[name]
+    edge = LOAD_EDGE if load_end is not None else ENVELOPE_EDGE
+    table = step_run(folder / name, pin, load, load_end, envelope_end, edge, STEP_AFTER)
+    times, rail, vg_reg = table["time"], table["v(vrail)"], table["v(xdut.vg_reg)"]
+    set_point, settle = recovery(times, rail, STEP_BEFORE)
+    _, means = measure.cycle_means(times, rail, PERIOD, STEP_BEFORE)
+    _, _, beyond = overshoot(times, vg_reg, STEP_BEFORE)
+    final = measure.average(times, rail, times[-1] - FINAL_US * 1e-6, times[-1])
+    return {"case": name, "rail_before_v": set_point, "rail_final_v": final,
+            "recovery_us": None if settle is None else settle * 1e6,
+            "rail_peak_v": max(means), "rail_low_v": min(means),
+            "hold_rearmed": rearmed_after(times, rail, table["v(xdut.hold)"], STEP_BEFORE),
+            "vg_overshoot_mv": beyond * 1e3}
+
+
+def run_cases(task, names):
     jobs = int(os.environ.get("KAMORA_JOBS", "3"))
-    names = list(STEP_CASES)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda name: step_case(bench.folder, name), names))
-    record = spicerun.root() / "doc" / "steps_tt.csv"
+        return list(pool.map(task, names))
+
+
+def write_record(name, results):
+    record = spicerun.root() / "doc" / f"{name}_tt.csv"
     with open(record, "w", newline="") as handle:
-        handle.write("# written by make steps (scripts/kamora/transient.py), schematic, tt\n")
+        handle.write(f"# written by make {name} (scripts/kamora/transient.py), schematic, tt\n")
         writer = csv.DictWriter(handle, fieldnames=list(results[0]))
         writer.writeheader()
         for result in results:
             writer.writerow({key: recorded(value) for key, value in result.items()})
+
+
+def print_figures(result, missing):
+    """name = value for each figure of a case, a comment for each one that
+    has no value."""
+    for key, value in result.items():
+        if key == "case" or isinstance(value, str):
+            continue
+        if value is None:
+            print(f"# {result['case']}: {missing[key]}")
+        else:
+            print(f"{result['case']}_{key} = {value:.4f}")
+
+
+def bench_steps(bench, names=None):
+    results = run_cases(lambda name: step_case(bench.folder, name), names or list(STEP_CASES))
+    # a run of chosen cases only prints, so the record stays whole
+    if names is None:
+        write_record("steps", results)
+    missing = {"recovery_us": "the rail ends outside 5% of its set point: not recovered"}
     for result in results:
-        for key, value in result.items():
-            if key == "case":
-                continue
-            if math.isnan(value):
-                print(f"# {result['case']}: the rail never stayed within 5% of its final mean")
-            else:
-                print(f"{result['case']}_{key} = {value:.4f}")
+        print_figures(result, missing)
+    for kind in ("load", "input"):
+        worst = slowest([result["recovery_us"] for result in results if result["case"].startswith(kind)])
+        if worst is None:
+            print(f"# {kind} steps: a case never recovered, so no {kind}_recovery_us")
+        else:
+            print(f"{kind}_recovery_us = {worst:.4f}")
 
 
 def recorded(value):
+    if value is None:
+        return "never"
     if not isinstance(value, float):
         return value
-    return "never" if math.isnan(value) else f"{value:.4f}"
+    return f"{value:.4f}"
 
 
-BENCHES = {"startup": bench_startup, "steps": bench_steps}
+# -----------------------------------------------------------------------------
+# 1 dB input steps against the loop gain, a recorded run at one corner
+# -----------------------------------------------------------------------------
+
+SMALL_CASES = {
+    # name: dBm, uA, envelope end
+    "up_m10dbm_10ua":   (-10, 10, ONE_DB),
+    "down_m10dbm_10ua": (-10, 10, 1 / ONE_DB),
+    "up_0dbm_1ua":      (0, 1, ONE_DB),
+    "down_0dbm_1ua":    (0, 1, 1 / ONE_DB),
+}
+
+
+def small_case(folder, name):
+    pin, load, envelope_end = SMALL_CASES[name]
+    table = step_run(folder / name, pin, load, None, envelope_end, SMALL_EDGE, SMALL_AFTER)
+    times, rail, vg_reg = table["time"], table["v(vrail)"], table["v(xdut.vg_reg)"]
+    before, final, beyond = overshoot(times, vg_reg, STEP_BEFORE)
+    rail_final = measure.average(times, rail, times[-1] - FINAL_US * 1e-6, times[-1])
+    ratio = ring_ratio(times, vg_reg, STEP_BEFORE, final)
+    if ratio is None or ratio >= 1:
+        estimate = None
+    else:
+        estimate = measure.second_order_margin(ratio)
+    return {"case": name, "pin_dbm": pin, "iload_ua": load,
+            "rail_before_v": before_mean(times, rail, STEP_BEFORE), "rail_final_v": rail_final,
+            "vg_before_v": before, "vg_final_v": final, "vg_overshoot_pct": 100 * beyond / abs(final - before),
+            "vg_ring_ratio": ratio, "rail_ring_ratio": ring_ratio(times, rail, STEP_BEFORE, rail_final),
+            "margin_estimate_deg": estimate}
+
+
+def loop_ac(folder, pin, load):
+    """loop_ac's crossover (kHz) and phase margin (deg) at one condition, run
+    as its own bench so that its printed figures stay apart."""
+    environment = os.environ | {"SIGNOFF_PIN_DBM": f"{pin:g}", "SIGNOFF_ILOAD_UA": f"{load:g}",
+                                "SIGNOFF_DIR": str(folder), "PYTHONPATH": str(Path(__file__).resolve().parents[1])}
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run([sys.executable, "-m", "kamora.loopbench", "loop_ac"], env=environment,
+                          capture_output=True, text=True)
+    (folder / "loop_ac.log").write_text(done.stdout + done.stderr)
+    found = spicerun.values(done.stdout)
+    if done.returncode != 0 or "phase_margin_deg" not in found or "crossover_khz" not in found:
+        raise MeasureFailure(f"loop_ac at {pin} dBm, {load} uA gave no margin: {done.stderr.strip()[-300:]}")
+    return found["crossover_khz"], found["phase_margin_deg"]
+
+
+def bench_smallstep(bench, names=None):
+    names = names or list(SMALL_CASES)
+    points = sorted({SMALL_CASES[name][:2] for name in names})
+
+    def task(job):
+        if job in SMALL_CASES:
+            return small_case(bench.folder, job)
+        pin, load = job
+        return loop_ac(bench.folder / f"loop_{pin}dbm_{load}ua", pin, load)
+
+    done = run_cases(task, names + points)
+    loops = dict(zip(points, done[len(names):]))
+    results = done[:len(names)]
+    for result in results:
+        crossover, margin = loops[(result["pin_dbm"], result["iload_ua"])]
+        result |= {"loop_crossover_khz": crossover, "loop_margin_deg": margin}
+    if len(names) == len(SMALL_CASES):
+        write_record("smallstep", results)
+    print("# margin_estimate_deg is the second-order estimate from the log decrement of the VG_REG ring")
+    missing = {"vg_ring_ratio": "VG_REG shows no second extreme past 0.5 mV, so no ring",
+               "rail_ring_ratio": "the rail shows no second extreme past 0.5 mV, so no ring",
+               "margin_estimate_deg": "no decaying VG_REG ring, so no second-order estimate"}
+    for result in results:
+        print_figures({key: value for key, value in result.items() if key not in ("pin_dbm", "iload_ua")}, missing)
+
+
+BENCHES = {"startup": bench_startup, "steps": bench_steps, "smallstep": bench_smallstep}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Kamora start-up and step benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--stop-us", type=float, help="start-up run length in place of the standard one")
+    parser.add_argument("--case", action="append", help="run only this step case, without writing the record")
     arguments = parser.parse_args(argv)
+    chosen = {"steps": STEP_CASES, "smallstep": SMALL_CASES}.get(arguments.bench, {})
+    for name in arguments.case or []:
+        if name not in chosen:
+            parser.error(f"{arguments.bench} has no case {name}")
     bench = Bench()
     try:
         if arguments.bench == "startup":
             bench_startup(bench, arguments.stop_us)
         else:
-            BENCHES[arguments.bench](bench)
+            BENCHES[arguments.bench](bench, arguments.case)
     except (SpiceError, measure.MeasureError, MeasureFailure) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
