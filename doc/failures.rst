@@ -640,3 +640,22 @@ record. The cause is not yet found. The steps' recovery read takes the rail's
 own mean at the end as its target, so it printed 1.87 and 2.28 us for these
 cases; the read has to be taken against the rail before the step.
 
+
+10. Large-signal path and hand-over
+===================================
+
+10.40 VG_REG falls after the release at 0 dBm
+---------------------------------------------
+In a ``startup`` run at tt, 0 dBm and 1 uA (commit b449d5f), HOLD released
+at 1.17 us with the rail cycling on the clamp near 0.90 V. The cycle-mean
+VG_REG jumped to 0.70 V within two carrier cycles, fell to 0.455 V by
+1.87 us, rose to 0.706 V by 2.28 us and fell again to 0.535 V at 3 us, while
+the rail swung between 0.81 and 0.95 V. The largest fall below the running
+maximum after the release is 318 mV. The read of ``release_fall_mv`` stops
+where VG_REG first reaches 90% of its final mean (0.537 V), which the jump
+passes in the second cycle, so the bench printed 0 mV. OUT1 and ZERO sat
+near 0.10 V when the hold released and stepped to 0.49 V within 50 ns, so the
+Miller state is not held at its release value during the hold (design review
+Q5). The fix is in the amplifier and is not yet made. A read that ended where VG_REG
+last rises through 90% of its final value would give no figure for this run,
+because VG_REG ends below that level, so its row would fail as it should.

@@ -324,7 +324,7 @@ def write_record(name, results):
         writer = csv.DictWriter(handle, fieldnames=list(results[0]))
         writer.writeheader()
         for result in results:
-            writer.writerow({key: recorded(value) for key, value in result.items()})
+            writer.writerow({key: recorded(key, value) for key, value in result.items()})
 
 
 def print_figures(result, missing):
@@ -355,9 +355,9 @@ def bench_steps(bench, names=None):
             print(f"{kind}_recovery_us = {worst:.4f}")
 
 
-def recorded(value):
+def recorded(key, value):
     if value is None:
-        return "never"
+        return "never" if key == "recovery_us" else "none"
     if not isinstance(value, float):
         return value
     return f"{value:.4f}"
