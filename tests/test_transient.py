@@ -275,7 +275,7 @@ def test_no_overshoot_for_a_monotonic_step_or_a_kick_back():
 
 
 def test_overshoot_needs_a_move():
-    times, vg = stepped(lambda t: 0.3e-3, before=0.4, after=3e-6)
+    times, vg = stepped(lambda t: 0.05e-3, before=0.4, after=3e-6)
     with pytest.raises(MeasureError):
         transient.overshoot(times, vg, STEP)
 
@@ -294,10 +294,10 @@ def test_ring_ratio_of_a_rail_disturbance():
 
 
 def test_no_ring_in_a_monotonic_step_with_noise():
-    # 0.3 mV of slow noise on an exponential approach is no ring
+    # 0.05 mV of slow noise on an exponential approach is no ring
     noise = random.Random(7)
     times, vg = stepped(lambda t: 0.05 * (1 - math.exp(-t / 0.3e-6)), before=0.4, after=3e-6)
-    levels = [0.3e-3 * (2 * noise.random() - 1) for _ in range(int(len(times) / 40) + 1)]
+    levels = [0.05e-3 * (2 * noise.random() - 1) for _ in range(int(len(times) / 40) + 1)]
     vg = [value + levels[index // 40] for index, value in enumerate(vg)]
     assert transient.ring_ratio(times, vg, STEP, 0.45) is None
 

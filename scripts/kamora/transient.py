@@ -33,7 +33,9 @@ TEN_DB        = 10 ** 0.5   # amplitude ratio of 10 dB
 ONE_DB        = 10 ** 0.05
 SMALL_EDGE    = 0.1e-6
 SMALL_AFTER   = 3.0e-6
-RING_FLOOR    = 0.5e-3      # V; smaller swings of a cycle mean are not read as a ring
+# V; smaller swings of a cycle mean are not read as a ring. The cycle means
+# of the tt step runs scatter by 3 uV rms and 21 uV at most.
+RING_FLOOR    = 0.1e-3
 RELEASE_SHARE = 0.9         # VG_REG's share of its final value that ends the release read
 WATCHED       = ("xdut.ref_ok", "xdut.hold")
 GATE_FLOOR    = 0.1         # V; below it a gate counts as off at any rail
@@ -428,8 +430,9 @@ def bench_smallstep(bench, names=None):
     if len(names) == len(SMALL_CASES):
         write_record("smallstep", results)
     print("# margin_estimate_deg is the second-order estimate from the log decrement of the VG_REG ring")
-    missing = {"vg_ring_ratio": "VG_REG shows no second extreme past 0.5 mV, so no ring",
-               "rail_ring_ratio": "the rail shows no second extreme past 0.5 mV, so no ring",
+    floor = f"{RING_FLOOR * 1e3:g} mV"
+    missing = {"vg_ring_ratio": f"VG_REG shows no second extreme past {floor}, so no ring",
+               "rail_ring_ratio": f"the rail shows no second extreme past {floor}, so no ring",
                "margin_estimate_deg": "no decaying VG_REG ring, so no second-order estimate"}
     for result in results:
         print_figures({key: value for key, value in result.items() if key not in ("pin_dbm", "iload_ua")}, missing)
