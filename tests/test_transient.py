@@ -335,9 +335,20 @@ def test_release_fall_reads_the_dip():
     assert transient.release_fall(*start_up(shape)) == pytest.approx(0.025, abs=0.5e-3)
 
 
-def test_release_fall_stops_at_ninety_percent():
+def test_release_fall_reads_to_the_end():
     # the 40 mV dip at 5 us comes after VG_REG has passed 0.36 V
     shape = piecewise([(0, 0), (3e-6, 0), (4e-6, 0.4), (5e-6, 0.4), (5.1e-6, 0.36), (5.3e-6, 0.4), (8e-6, 0.4)])
+    assert transient.release_fall(*start_up(shape)) == pytest.approx(0.040, abs=0.5e-3)
+
+
+def test_release_fall_reads_a_jump_past_the_final_value():
+    # VG_REG jumps to 0.70 V at the release and settles at 0.50 V
+    shape = piecewise([(0, 0), (3e-6, 0), (3.05e-6, 0.7), (4e-6, 0.5), (8e-6, 0.5)])
+    assert transient.release_fall(*start_up(shape)) == pytest.approx(0.200, abs=1e-3)
+
+
+def test_release_fall_monotonic_rise_reads_zero():
+    shape = piecewise([(0, 0), (3e-6, 0), (4e-6, 0.4), (8e-6, 0.4)])
     assert transient.release_fall(*start_up(shape)) == pytest.approx(0.0, abs=0.2e-3)
 
 

@@ -168,8 +168,10 @@ def ring_ratio(times, values, start, final, floor=RING_FLOOR):
 
 def release_fall(times, rail, hold, vg_reg, window=FINAL_US * 1e-6):
     """Largest fall of the cycle-mean VG_REG below its running maximum, from
-    the hold's last release (HOLD falling through half the rail) until VG_REG
-    first reaches RELEASE_SHARE of its final mean."""
+    the hold's last release (HOLD falling through half the rail) to the end
+    of the run. A jump past the final value that falls back counts, so the
+    figure is small only where VG_REG rises to its final value without a
+    fall. VG_REG must reach RELEASE_SHARE of its final mean."""
     times, rail = measure._series(times, rail)
     measure._series(times, hold)
     measure._series(times, vg_reg)
@@ -188,13 +190,13 @@ def release_fall(times, rail, hold, vg_reg, window=FINAL_US * 1e-6):
     if final <= 0:
         raise NoEvent(f"VG_REG ends at {final:.4f} V")
     _, means = measure.cycle_means(times, vg_reg, PERIOD, release)
+    if max(means) < RELEASE_SHARE * final:
+        raise NoEvent(f"VG_REG never reaches {RELEASE_SHARE:.0%} of its final {final:.4f} V after the release")
     highest, fall = means[0], 0.0
     for mean in means:
         highest = max(highest, mean)
         fall = max(fall, highest - mean)
-        if mean >= RELEASE_SHARE * final:
-            return fall
-    raise NoEvent(f"VG_REG never reaches {RELEASE_SHARE:.0%} of its final {final:.4f} V after the release")
+    return fall
 
 
 # -----------------------------------------------------------------------------
