@@ -656,6 +656,6 @@ where VG_REG first reaches 90% of its final mean (0.537 V), which the jump
 passes in the second cycle, so the bench printed 0 mV. OUT1 and ZERO sat
 near 0.10 V when the hold released and stepped to 0.49 V within 50 ns, so the
 Miller state is not held at its release value during the hold (design review
-Q5). The fix is in the amplifier and is not yet made. A read that ended where VG_REG
-last rises through 90% of its final value would give no figure for this run,
-because VG_REG ends below that level, so its row would fail as it should.
+Q5). The read now runs from the release to the end of the run, so a jump
+past the final value that falls back counts, and it reads 318 mV for this
+run. The amplifier's hold of its Miller state is note 10.1.
