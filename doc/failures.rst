@@ -659,3 +659,45 @@ Miller state is not held at its release value during the hold (design review
 Q5). The read now runs from the release to the end of the run, so a jump
 past the final value that falls back counts, and it reads 318 mV for this
 run. The amplifier's hold of its Miller state is note 10.1.
+
+10.50 The ring after a 10 dB step is not in the linear loop
+-----------------------------------------------------------
+A 1 dB input step down and up with a 0.1 us edge, at tt, -10 dBm and 10 uA,
+from the settled state (whole circuit, schematic, commit 5340a71), showed
+no ring at all: VG_REG moved 14 mV monotonically and the rail dipped 30 mV.
+loop_ac gives 70.4 degrees at that point, which predicts no ring. A block
+run of the rectifier with the rail and VG_REG held showed the plant's own
+response to a 5 mV gate step settling in about 25 ns (a pole near 7 MHz),
+and its output current hardly moves with the rail at -10 dBm, so the
+linearised front end leaves out nothing that rings at 0.9 MHz. The ring of
+the 10 dB steps comes from the slew boosts switching at the extremes of the
+error, a large-signal path that no small-signal margin can show. loop_ac is
+left as it is, and ``make smallstep`` prints its margin beside the measured
+damping.
+
+10.51 Slow doublet from an integrating plant
+--------------------------------------------
+In the same 1 dB runs the rail came back toward its set point at a constant
+VG_REG, about 8 mV/us, with VFB 6 mV low. The rectifier is nearly a current
+source into the 50 pF storage capacitor, so the plant integrates, and with
+the amplifier's own integrator the loop is of type 2. After a step of
+delivered current the error then decays with the nulling zero's time
+constant (RNULL times CMILLER, 1.8 us) over nearly its whole peak, not as a
+small residue. A residue that decays within 1 us needs the zero at 160 kHz
+or above. Three attempts, loop_ac and amp_block at the weakest crossover
+(ff_hot, 0 dBm, 1 uA) and the lowest margin (ss_cold, 0 dBm, 10 uA), on the
+amplifier of commit 5340a71:
+
+- CMILLER halved (zero near 174 kHz): 54.9 degrees at the weak point, but
+  43.05 degrees at ss_cold, 0 dBm, 10 uA, because less pole splitting lowers
+  the output pole.
+- CMILLER halved and the output source 1.5 times wider (60u): 46.97 and
+  56.1 degrees, but the amplifier draws 2.33 uA at tt against 2.0 uA.
+- CMILLER halved and the output source 1.25 times wider (50u): 45.22 and
+  55.95 degrees, with 2.05 uA at tt.
+
+A zero fast enough for the tail does not fit the output stage's current
+budget with this structure, so the zero stays at 87 kHz. Large steps are
+carried by the boosts, which charge the Miller capacitor itself, so the
+integrator holds the new VG_REG when they let go and the tail is left only
+by the part of the step that the linear path carries.
