@@ -57,6 +57,7 @@ signoff: all
 plots:
 	python3 scripts/plot_regulate.py
 	python3 scripts/plot_transient.py startup
+	python3 scripts/plot_transient.py startup_high_power
 
 # -----------------------------------------------------------------------------
 # Records too long for sign-off

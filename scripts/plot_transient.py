@@ -1,7 +1,7 @@
 # =============================================================================
 # plot_transient.py  start-up and step plots for the README
 # =============================================================================
-# Start-up: reads the startup runs at tt that signoff leaves under
+# Start-up: reads the startup runs that signoff leaves under
 # build/signoff/kamora/spec/startup. Steps and small steps: read the runs of
 # make steps and make smallstep under build/records/NAME/spec/NAME/tt and
 # the set points in doc/NAME_tt.csv.
@@ -47,6 +47,27 @@ def startup(report=Path("build/signoff/kamora/spec/startup"), out=Path("doc/star
     figure.savefig(out, dpi=80)
 
 
+def startup_high_power(report=Path("build/signoff/kamora/spec/startup"), out=Path("doc/startup_0dbm.png")):
+    """The 0 dBm, 1 uA start at tt and ss_cold, with HOLD, so the hand-over
+    can be read against the rail."""
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    for axis, corner in zip(axes, ("tt", "ss_cold")):
+        table = only_run(report / f"{corner}_iload_ua_1_pin_dbm_0", "*startup.txt")
+        time = [value * 1e6 for value in table["time"]]
+        axis.plot(time, table["v(vrail)"], linewidth=0.8, label="VRAIL")
+        axis.plot(time, table["v(xdut.vg_reg)"], linewidth=0.6, label="VG_REG")
+        axis.plot(time, table["v(xdut.vg_ov)"], linewidth=0.6, label="VG_OV")
+        axis.plot(time, table["v(xdut.hold)"], linewidth=0.6, linestyle="--", label="HOLD")
+        axis.plot(time, table["v(xdut.ref_ok)"], linewidth=0.6, linestyle=":", label="REF_OK")
+        axis.set_ylabel("V")
+        axis.set_title(f"{corner}, 0 dBm, 1 uA, empty capacitor at 0 s", fontsize=8)
+        axis.legend(fontsize=6, ncol=5, loc="lower right")
+    axes[-1].set_xlabel("time (us)")
+    figure.suptitle("Start-up at 0 dBm, schematic (signoff run, startup bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def set_points(record):
     with open(record) as handle:
         rows = csv.DictReader(line for line in handle if not line.startswith("#"))
@@ -86,4 +107,5 @@ def smallstep():
 
 
 if __name__ == "__main__":
-    {"startup": startup, "steps": steps, "smallstep": smallstep}[sys.argv[1]]()
+    {"startup": startup, "startup_high_power": startup_high_power, "steps": steps,
+     "smallstep": smallstep}[sys.argv[1]]()
