@@ -803,7 +803,7 @@ C {lab_pin.sym} 1420 -700 0 0 {name=l42 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1460 -670 0 1 {name=l43 sig_type=std_logic lab=DETECT}
 C {lab_pin.sym} 1460 -700 0 1 {name=l44 sig_type=std_logic lab=VRAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -560 0 0 {name=MNDETECT
-l=40u
+l=20u
 w=0.15u
 ng=1
 m=1
@@ -815,7 +815,8 @@ C {lab_pin.sym} 1420 -560 0 0 {name=l46 sig_type=std_logic lab=GATE2}
 C {lab_pin.sym} 1460 -530 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 -560 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {against a quarter mirror unit, keyed on GATE2, which sits a long-channel VGS above VREF
-and so tracks the detector's own threshold. 0.15u/40u trips at 0.6 to 0.7 of the final GATE2} 1500 -580 0 0 0.2 0.2 {}
+and so tracks the detector's own threshold. At 20 um it trips before the stack gates
+have all charged, so the start and the CASC clamp end early; REF_OK then waits on the delay} 1500 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1640 -560 0 0 {name=CKICK
 model=cap_cmim
 w=5u
@@ -835,7 +836,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1460 -450 0 1 {name=l51 sig_type=std_logic lab=VRAIL}
 C {lab_pin.sym} 1420 -420 0 0 {name=l52 sig_type=std_logic lab=DETECT}
-C {lab_pin.sym} 1460 -390 0 1 {name=l53 sig_type=std_logic lab=REF_OK}
+C {lab_pin.sym} 1460 -390 0 1 {name=l53 sig_type=std_logic lab=STARTB}
 C {lab_pin.sym} 1460 -420 0 1 {name=l54 sig_type=std_logic lab=VRAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -280 0 0 {name=MNFLAG
 l=2u
@@ -845,11 +846,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 -310 0 1 {name=l55 sig_type=std_logic lab=REF_OK}
+C {lab_pin.sym} 1460 -310 0 1 {name=l55 sig_type=std_logic lab=STARTB}
 C {lab_pin.sym} 1420 -280 0 0 {name=l56 sig_type=std_logic lab=DETECT}
 C {lab_pin.sym} 1460 -250 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 -280 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {long: leaks little at ff_hot while REF_OK is high} 1500 -300 0 0 0.2 0.2 {}
+T {long: leaks little at ff_hot while STARTB is high} 1500 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -140 0 0 {name=MPSTART
 l=6u
 w=0.15u
@@ -859,11 +860,192 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1460 -170 0 1 {name=l59 sig_type=std_logic lab=VRAIL}
-C {lab_pin.sym} 1420 -140 0 0 {name=l60 sig_type=std_logic lab=REF_OK}
+C {lab_pin.sym} 1420 -140 0 0 {name=l60 sig_type=std_logic lab=STARTB}
 C {lab_pin.sym} 1460 -110 0 1 {name=l61 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1460 -140 0 1 {name=l62 sig_type=std_logic lab=VRAIL}
-T {injects into NBIAS until REF_OK rises, then sits at VSG = 0. At 6 um the stack gates
-charge in time at ss_cold, and REF_OK still rises at ff_hot (at 2.5 um it never did)} 1500 -160 0 0 0.2 0.2 {}
+T {injects into NBIAS until the detector trips, then sits at VSG = 0. At 6 um the stack gates
+charge in time at ss_cold, and the detector still trips at ff_hot (at 2.5 um it never did)} 1500 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MNCASC
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 -30 0 1 {name=l501 sig_type=std_logic lab=CASC}
+C {lab_pin.sym} 1420 0 0 0 {name=l502 sig_type=std_logic lab=DETECT}
+C {lab_pin.sym} 1460 30 0 1 {name=l503 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 0 0 1 {name=l504 sig_type=std_logic lab=VSS}
+T {holds CASC at VSS while DETECT is high: with GATE1 still low the short string of cell 1
+cannot sink both cell currents, and CASC and VREF overshot by 40 percent} 1500 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 140 0 0 {name=MPBOOST
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 110 0 1 {name=l505 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 1420 140 0 0 {name=l506 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1460 170 0 1 {name=l507 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 1460 140 0 1 {name=l508 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 280 0 0 {name=MPBOOSTSW
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 250 0 1 {name=l509 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 1420 280 0 0 {name=l510 sig_type=std_logic lab=STARTB}
+C {lab_pin.sym} 1460 310 0 1 {name=l511 sig_type=std_logic lab=GATE1}
+C {lab_pin.sym} 1460 280 0 1 {name=l512 sig_type=std_logic lab=VRAIL}
+T {one more mirror unit into GATE1 during the start only: GATE1 carries the largest gate area
+and otherwise lags the clamp's release at ss_cold} 1500 260 0 0 0.2 0.2 {}
+T {------------------------------------------------------------
+Valid delay
+------------------------------------------------------------} 1400 420 0 0 0.3 0.3 {}
+T {8 x 350 um rppd (about 1.4 Mohm) into 30 x 30 um cap_cmim (about 1.35 pF): REF_OK follows
+STARTB by about 1.2 us, the time the core takes from the clamp's release to within 1 percent} 1400 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 600 0 0 {name=RDELAY1
+w=0.5e-6
+l=350u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1440 570 0 1 {name=l513 sig_type=std_logic lab=STARTB}
+C {lab_pin.sym} 1440 630 0 1 {name=l514 sig_type=std_logic lab=DLY1}
+C {sg13g2_pr/rppd.sym} 1560 600 0 0 {name=RDELAY2
+w=0.5e-6
+l=350u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1560 570 0 1 {name=l515 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 1560 630 0 1 {name=l516 sig_type=std_logic lab=DLY2}
+C {sg13g2_pr/rppd.sym} 1680 600 0 0 {name=RDELAY3
+w=0.5e-6
+l=350u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1680 570 0 1 {name=l517 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 1680 630 0 1 {name=l518 sig_type=std_logic lab=DLY3}
+C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RDELAY4
+w=0.5e-6
+l=350u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1800 570 0 1 {name=l519 sig_type=std_logic lab=DLY3}
+C {lab_pin.sym} 1800 630 0 1 {name=l520 sig_type=std_logic lab=DLY4}
+C {sg13g2_pr/rppd.sym} 1920 600 0 0 {name=RDELAY5
+w=0.5e-6
+l=350u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1920 570 0 1 {name=l521 sig_type=std_logic lab=DLY4}
+C {lab_pin.sym} 1920 630 0 1 {name=l522 sig_type=std_logic lab=DLY5}
+C {sg13g2_pr/rppd.sym} 2040 600 0 0 {name=RDELAY6
+w=0.5e-6
+l=350u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2040 570 0 1 {name=l523 sig_type=std_logic lab=DLY5}
+C {lab_pin.sym} 2040 630 0 1 {name=l524 sig_type=std_logic lab=DLY6}
+C {sg13g2_pr/rppd.sym} 2160 600 0 0 {name=RDELAY7
+w=0.5e-6
+l=350u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2160 570 0 1 {name=l525 sig_type=std_logic lab=DLY6}
+C {lab_pin.sym} 2160 630 0 1 {name=l526 sig_type=std_logic lab=DLY7}
+C {sg13g2_pr/rppd.sym} 2280 600 0 0 {name=RDELAY8
+w=0.5e-6
+l=350u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2280 570 0 1 {name=l527 sig_type=std_logic lab=DLY7}
+C {lab_pin.sym} 2280 630 0 1 {name=l528 sig_type=std_logic lab=DLY}
+C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=CDELAY
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2400 570 0 1 {name=l531 sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 2400 630 0 1 {name=l532 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 760 0 0 {name=MPDELAY
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 730 0 1 {name=l533 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 1420 760 0 0 {name=l534 sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 1460 790 0 1 {name=l535 sig_type=std_logic lab=DLYB}
+C {lab_pin.sym} 1460 760 0 1 {name=l536 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 900 0 0 {name=MNDELAY
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 870 0 1 {name=l537 sig_type=std_logic lab=DLYB}
+C {lab_pin.sym} 1420 900 0 0 {name=l538 sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 1460 930 0 1 {name=l539 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 900 0 1 {name=l540 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 760 0 0 {name=MPVALID
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1760 730 0 1 {name=l541 sig_type=std_logic lab=VRAIL}
+C {lab_pin.sym} 1720 760 0 0 {name=l542 sig_type=std_logic lab=DLYB}
+C {lab_pin.sym} 1760 790 0 1 {name=l543 sig_type=std_logic lab=REF_OK}
+C {lab_pin.sym} 1760 760 0 1 {name=l544 sig_type=std_logic lab=VRAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 900 0 0 {name=MNVALID
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1760 870 0 1 {name=l545 sig_type=std_logic lab=REF_OK}
+C {lab_pin.sym} 1720 900 0 0 {name=l546 sig_type=std_logic lab=DLYB}
+C {lab_pin.sym} 1760 930 0 1 {name=l547 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 900 0 1 {name=l548 sig_type=std_logic lab=VSS}
 T {------------------------------------------------------------
 Wire load
 ------------------------------------------------------------} 2100 -820 0 0 0.3 0.3 {}
