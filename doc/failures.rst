@@ -640,3 +640,84 @@ record. The cause is not yet found. The steps' recovery read takes the rail's
 own mean at the end as its target, so it printed 1.87 and 2.28 us for these
 cases; the read has to be taken against the rail before the step.
 
+
+10. Large-signal path and hand-over
+===================================
+
+10.20 Reference overshoot from a lagging GATE1
+----------------------------------------------
+On a 3 V/us ramp to 1.0 V at tt, VREF reached 0.476 V against 0.336 V and
+CASC 0.28 V against 0.05 V before REF_OK rose (scratch deck of ramp with the
+core nodes saved, schematic). GATE1 carries the largest gate area of the
+core and rises last. Until it does, the short string of cell 1 cannot sink
+both cell currents, so CASC and, above it, VREF run high. CASC is now held at
+VSS by MNCASC (0.15u/1u) while DETECT is high. Under the clamp VREF is cell 2
+alone, 0.306 to 0.325 V at tt, and the peak at tt fell to 1 percent.
+
+10.21 Detector tripped a microsecond after the core had charged
+---------------------------------------------------------------
+With the clamp in place DETECT took 1 us to fall from the rail to half rail,
+because the 0.15u/40u detector NMOS had to pull down the kick capacitor
+against the overdriven quarter mirror unit. REF_OK rose at 1.89 us on the
+fast ramp at tt and VREF was within 1 percent only at 3.0 us. A 0.15u/20u
+device trips at 1.08 us. The start device and the clamp now end on the
+detector's own inverter (STARTB), and REF_OK follows through an RC delay.
+
+10.22 GATE1 low at the clamp's release at ss_cold
+-------------------------------------------------
+With the 20 um detector, the clamp released at ss_cold while GATE1 was
+0.415 V against 0.463 V final, and CASC rose to 0.214 V, so VREF reached
+0.476 V against 0.361 V on the fast ramp and 0.524 V on the 1 us ramp. A
+series detector keyed on both GATE1 and GATE2 (two 0.15u/6u devices) cut the
+fast-ramp peak to 4.7 percent but tripped at 2.06 us. One switched mirror
+unit into GATE1 during the start (MPBOOST and MPBOOSTSW, off once STARTB
+rises) removes the ss_cold peak on the fast ramp. Two units charged GATE1 to
+0.56 V at tt, and VREF settled only at 2.46 us. Half a unit left 3.7 percent
+at ss_cold.
+
+10.23 Faster core by current
+----------------------------
+Three mirror units a cell (scratch deck, tt, fast ramp, old start-up) brought
+VREF within 1 percent at 1.93 us against 2.36 us, and lowered VREF by 13 mV.
+Two units into cell 1 alone lowered VREF to 0.312 V at tt and 0.295 V at
+ff_hot. VREF under the clamp is then above its final value, and it peaked 9
+and 11 percent high at tt and ff_hot. Quartering cell 1 (2 x 0.32u/7.9u over
+11 x 3.99u/0.13u) settled within 1 percent at 1.78 us at ss_cold without
+overshoot, but note 4.10 had shown 2.49 percent of drift at ff_hot for that
+cell, so it was not kept.
+
+10.24 Start device gated by its own bias current
+------------------------------------------------
+A start device released by a comparison of a PG copy (one unit) against an
+NBIAS copy (half a unit) never released. The start device injects into
+NBIAS, so the NBIAS copy grows with the injection and holds the comparison
+low. A comparison that stays clear of the injected node is needed.
+
+10.25 REF_OK later than 1 us after the rail passes 0.70 V
+---------------------------------------------------------
+After the start ends, cell 1 takes about 1 us at typical to bring CASC from
+the clamp to its final value, because GATE1 moves on one mirror unit. REF_OK
+therefore waits about 1.2 us behind STARTB (8 x 350 um rppd into a 30 x
+30 um cap_cmim). From ramp with the set point re-centred (note 10.26):
+ref_ok_delay is 2.30, 2.98 and 1.99 us at tt, ss_cold and ff_hot against
+1 us, ref_ok_settled 0.51, 0.43 and 1.40 percent against 1 percent, and
+ref_start_overshoot 1.72, 15.3 and 6.07 percent against 1 percent. The
+ff_hot settling miss is on the 10 us ramp, where REF_OK rises 3.2 us before
+the rail reaches 0.70 V and VREF still moves with the rail. The ss_cold peak is on the 10 us ramp: the cells
+conduct only above a 0.62 V rail there, and the clamp releases while the
+rail is still rising, with GATE2 0.61 V on a 0.73 V rail. The ff_hot peak is
+under the clamp on the fast ramp, where cell 2 alone at the start current is
+6 percent above the final VREF.
+
+10.26 Clamp leakage moved the set point at ff_hot
+-------------------------------------------------
+With MNCASC in place the set point at ff_hot fell from 0.7328 to 0.7307 V
+(setpoint, ff_hot), 2.1 mV inside the 28 mV margin. DETECT rests at 35 mV
+there, and the 0.15u/1u clamp leaks enough from CASC to lower VREF by
+0.5 mV (DC sweep of the reference alone). A 4 um clamp, two 2 um devices in
+series, and a gate driven from an extra inverter to exactly 0 V each
+recovered only 0.1 to 0.4 mV, and the weaker clamps let VREF peak 5 to 6
+percent high on the fast ramp at tt. The clamp stays at 1 um, the GATE1
+boost switch is 0.3u/2u, and RUP is lengthened from 626.51 to 630.55 um, so
+the set point is 0.8021, 0.8615 and 0.7328 V at tt, ss_cold and ff_hot, at
+least 28.8 mV inside the window.

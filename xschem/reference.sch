@@ -878,7 +878,8 @@ C {lab_pin.sym} 1420 0 0 0 {name=l502 sig_type=std_logic lab=DETECT}
 C {lab_pin.sym} 1460 30 0 1 {name=l503 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 0 0 1 {name=l504 sig_type=std_logic lab=VSS}
 T {holds CASC at VSS while DETECT is high: with GATE1 still low the short string of cell 1
-cannot sink both cell currents, and CASC and VREF overshot by 40 percent} 1500 -20 0 0 0.2 0.2 {}
+cannot sink both cell currents, and CASC and VREF overshot by 40 percent. At 1 um it leaks
+about 0.5 mV off VREF at ff_hot with DETECT at 35 mV; 4 um halves that but lets tt overshoot 5 percent} 1500 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 140 0 0 {name=MPBOOST
 l=2u
 w=4u
@@ -892,8 +893,8 @@ C {lab_pin.sym} 1420 140 0 0 {name=l506 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1460 170 0 1 {name=l507 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 1460 140 0 1 {name=l508 sig_type=std_logic lab=VRAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 280 0 0 {name=MPBOOSTSW
-l=0.5u
-w=1u
+l=2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -904,7 +905,7 @@ C {lab_pin.sym} 1420 280 0 0 {name=l510 sig_type=std_logic lab=STARTB}
 C {lab_pin.sym} 1460 310 0 1 {name=l511 sig_type=std_logic lab=GATE1}
 C {lab_pin.sym} 1460 280 0 1 {name=l512 sig_type=std_logic lab=VRAIL}
 T {one more mirror unit into GATE1 during the start only: GATE1 carries the largest gate area
-and otherwise lags the clamp's release at ss_cold} 1500 260 0 0 0.2 0.2 {}
+and otherwise lags the clamp's release at ss_cold. The switch is long so that it leaks little at ff_hot} 1500 260 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Valid delay
 ------------------------------------------------------------} 1400 420 0 0 0.3 0.3 {}

@@ -146,7 +146,7 @@ Fixed upper and lower legs
 ------------------------------------------------------------} 0 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 60 300 0 0 {name=RUP
 w=0.5e-6
-l=626.51u
+l=630.55u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -154,7 +154,7 @@ b=0
 m=1}
 C {lab_pin.sym} 60 270 0 1 {name=l31 sig_type=std_logic lab=SEG4}
 C {lab_pin.sym} 60 330 0 1 {name=l32 sig_type=std_logic lab=VFB}
-T {1.852 Mohm} 100 280 0 0 0.2 0.2 {}
+T {1.864 Mohm} 100 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 60 470 0 0 {name=RLOW
 w=0.5e-6
 l=631.17u
