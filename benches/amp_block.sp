@@ -104,6 +104,25 @@ echo "slew_down_mv_us = $&slew_down_mv_us"
 echo "ramp_down_mv_us = $&ramp_down_mv_us"
 
 *------------------------------------------------------------------------------
+* Rate inside the regulation band
+*------------------------------------------------------------------------------
+* VFB steps 17 mV each way from the balance, the 5 percent band edge of the
+* rail. The rate is VOUT's mean slope from 0.2 us to 0.6 us after the step.
+alter @vstep[pulse] = [ 0 0.017 1u 1n 1n 5u 10u ]
+tran 2n 2u
+meas tran band_up_early find v(vout) at=1.2u
+meas tran band_up_late find v(vout) at=1.6u
+let band_up_mv_us = (band_up_late - band_up_early) / 0.4e-3
+echo "band_up_mv_us = $&band_up_mv_us"
+
+alter @vstep[pulse] = [ 0 -0.017 1u 1n 1n 5u 10u ]
+tran 2n 2u
+meas tran band_down_early find v(vout) at=1.2u
+meas tran band_down_late find v(vout) at=1.6u
+let band_down_mv_us = (band_down_early - band_down_late) / 0.4e-3
+echo "band_down_mv_us = $&band_down_mv_us"
+
+*------------------------------------------------------------------------------
 * Open-loop response
 *------------------------------------------------------------------------------
 ac dec 40 1 100meg

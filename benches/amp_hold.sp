@@ -31,16 +31,16 @@ set num_threads=1
 * Release at 30 mV and at 120 mV of input error
 *------------------------------------------------------------------------------
 * The largest fall is the drop of VOUT below its running maximum after the
-* release, taken sample by sample.
+* release, taken sample by sample. VOUT 1 us after the release should be
+* 0.3 V or more.
 let worst_fall = 0
-let slowest_rise = 0
+let lowest_1us = 1
 foreach step 0.03 0.12
   alter VDVFB dc = $step
   tran 1n 5u
   meas tran held_v find v(vout) at=1.99u
   meas tran out1_held find v(xamp.out1) at=1.99u
-  meas tran up_03 when v(vout)=0.3 rise=1 from=2u
-  let rise_us = (up_03 - 2e-6) * 1e6
+  meas tran out_1us find v(vout) at=3u
   let vo = v(vout)
   let tt = time
   let n = length(tt)
@@ -59,16 +59,16 @@ foreach step 0.03 0.12
     let i = i + 1
   end
   let fall_mv = fall * 1000
-  echo "release at $step V: held_v = $&held_v out1_held = $&out1_held rise_us = $&rise_us fall_mv = $&fall_mv"
+  echo "release at $step V: held_v = $&held_v out1_held = $&out1_held out_1us = $&out_1us fall_mv = $&fall_mv"
   if fall_mv > worst_fall
     let worst_fall = fall_mv
   end
-  if rise_us > slowest_rise
-    let slowest_rise = rise_us
+  if out_1us < lowest_1us
+    let lowest_1us = out_1us
   end
 end
 echo "hold_fall_mv = $&worst_fall"
-echo "hold_rise_us = $&slowest_rise"
+echo "hold_vout_1us = $&lowest_1us"
 .endc
 
 .end
