@@ -640,3 +640,64 @@ record. The cause is not yet found. The steps' recovery read takes the rail's
 own mean at the end as its target, so it printed 1.87 and 2.28 us for these
 cases; the read has to be taken against the rail before the step.
 
+
+10. Large-signal path and hand-over
+===================================
+
+10.1 Boost from pair copies is slow inside the band
+---------------------------------------------------
+With the boosts keyed to a 3:2 split of small copies of the pair currents,
+amp_block reads VOUT's slope from 0.2 to 0.6 us after a 17 mV step of VFB
+at 8.6 and 8.6 mV/us at tt (up and down), 5.6 and 5.8 at ss_cold and 27.2
+and 20.8 at ff_hot, against 100 mV/us. A DC sweep at tt puts the rise
+push's onset at 25 mV of VFB (22 nA of push), and below it the first stage
+alone moves OUT1 at about 2.5 nA per mV into 4.7 pF. At the balance the
+pushes carry 0.07 to 0.49 nA at tt and up to 0.75 nA at ss_cold over the
+30 seeds, but 9.9 to 25.9 nA at ff_hot, where both boosts idle partly on
+and cancel (9.22). The design is unchanged on both counts.
+
+10.2 Own comparators with a current-mode push
+---------------------------------------------
+Each boost got a comparator of its own on VFB and VREF (16u/2u against
+22.4u/2u, 32 um2 and more per device, a 4u/8u PMOS mirror, two NBIAS units
+of tail), whose excess current fed the existing push diodes. The DC
+threshold was 11 to 12 mV at tt, but the push rises by only about 66 nA per
+mV of overdrive, and 100 mV/us of VOUT needs about 0.47 uA through
+CMILLER. The band rates were 9.1 and 7.8 mV/us at tt, 5.2 and 3.0 at
+ss_cold, 44.4 and 31.0 at ff_hot. A 1.25:1 pair with pushes of 48 gave
+16.5 and 25.9 mV/us at tt and 181 and 197 at ff_hot, but 29.7 nA of push at
+rest at ff_hot, and the 150 mV fall read found no edge there.
+
+10.3 Own comparators switching a fixed push
+-------------------------------------------
+The comparators of 10.2 (1.25:1) then drove PMOS switches over copies of
+the MPSRC bias into X, OUT1 and VOUT. With 0.6 uA pushes the band rates
+were 57.9 and 56.9 mV/us at tt, 4.8 and 0.4 at ss_cold and 232 and 102 at
+ff_hot, and the 150 mV ramps at ss_cold fell to 76 and 87 mV/us. With
+1.2 uA pushes ss_cold gave 95.9 mV/us on the rise ramp and tt 39.8 and
+40.4 mV/us in the band. The comparator output must swing about 0.4 V (the
+PMOS threshold at ss_cold) with about 20 nA of excess at 17 mV into some
+40 fF, so at ss_cold RISE fell at 0.45 V/us and the push came on after the
+read window. A faster output needs several times the tail current.
+
+10.4 Rate term not built
+------------------------
+A capacitor from the rail or from VFB into the comparators of 10.2 and 10.3
+either turns the push on harder as the rail falls (into RISE, or into a
+rail-referred diode from a VSS-referred source) or acts through the
+comparator's own diode, with a time constant equal to the rate term's tau
+(about 0.4 to 0.6 us against the 100 ns needed). A passive lead on VFB
+is limited to 0.58 times the change of rail slope, about 7 mV of VFB in
+the first 100 ns. VFB cannot take the 0.5 to 1 pF that a feed at the
+comparator's transconductance needs, since the divider is about 1 Mohm
+against a 0.1 pF feed-forward capacitor. The release is therefore still
+keyed to the error's level.
+
+10.5 Release from the hold at a small error
+-------------------------------------------
+With OUT1 held at the replica level, amp_hold (VFB 30 and 120 mV above
+VREF, HOLD and a clamp-sized NMOS let go together) shows VOUT rising with
+at most 1.5 mV of fall below its running maximum at every corner, but at
+30 mV of error VOUT is only 0.069 V (tt), 0.009 V (ss_cold) and 0.129 V
+(ff_hot) 1 us after the release, against 0.3 V. At 120 mV it is 0.68 to
+0.81 V. The slow part is the band rate of 10.1.
