@@ -701,3 +701,28 @@ at most 1.5 mV of fall below its running maximum at every corner, but at
 30 mV of error VOUT is only 0.069 V (tt), 0.009 V (ss_cold) and 0.129 V
 (ff_hot) 1 us after the release, against 0.3 V. At 120 mV it is 0.68 to
 0.81 V. The slow part is the band rate of 10.1.
+
+10.6 Comparators with a dead zone and a switched push
+-----------------------------------------------------
+The excess current of each comparator of 10.2 (1.25:1) was mirrored
+against a small NBIAS sink, and the node so formed switched a 24-unit NMOS
+sink on OUT1 (rise) or, through one more inverting stage, a 24-unit PMOS
+source into OUT1 (fall). Neither stage draws current at rest. The fall
+comparator first took its excess in an NMOS diode, whose node cannot fall
+below the comparator's tail (about 0.22 V), so the fall push stayed on and
+the offset was 9.4 mV at tt. With the PMOS diode, a mirror of 24 and a
+one-unit dead zone, RISE took 0.6 us to reach the diode's turn-on through
+the 25 gate loads, and the band rates were 9.6 and 5.1 mV/us at tt, 4.9
+and 1.2 at ss_cold, 567 and 793 at ff_hot. A mirror of 8 against about
+14 nA gave 195 mV/us up at tt but -16.8 mV/us down, and 5.1 and
+0.3 mV/us at ss_cold. It also cut the ss_cold phase margin at 0 dBm and
+10 uA to 42.5 degrees and the ff_hot crossover at 0 dBm and 1 uA to
+216 kHz (loop_ac), and the rise sink leaked 5.0 to 19.4 nA at rest over
+the 30 ff_hot seeds. The amplifier keeps the boost of 10.1.
+
+10.7 Nulling zero left at 87 kHz
+--------------------------------
+The zero (RNULL times CMILLER, 1.8 us) was not moved, because the phase
+margin at ss_cold, 0 dBm and 10 uA is 46.5 degrees with the present
+compensation and each boost attempt above took margin from it. A faster
+zero needs the boost settled first.
