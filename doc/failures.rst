@@ -862,3 +862,33 @@ budget with this structure, so the zero stays at 87 kHz. Large steps are
 carried by the boosts, which charge the Miller capacitor itself, so the
 integrator holds the new VG_REG when they let go and the tail is left only
 by the part of the step that the linear path carries.
+
+10.52 Hand-over at 0 dBm after the settled REF_OK
+-------------------------------------------------
+With the amplifier's hold (note 10.1 to 10.5) and the delayed REF_OK
+(note 10.25), the whole-circuit start at 0 dBm and 1 uA (``startup``,
+schematic, commit 40e1e47) released the hold at 2.25 us at tt, with the
+rail cycling on the clamp between 0.90 and 1.11 V since 0.3 us. The rail
+ended at 0.875 to 1.066 V (tt), 0.866 to 1.083 V (ss_cold) and 0.770 to
+0.978 V (ff_hot) at 3 us, outside the window at every corner, because once
+the shunts are handed over the rail falls only by the load and control
+current, about 70 mV/us. During the hold OUT1 is not at its replica level
+while the reference has not started (the replica is biased from NBIAS), and
+after the release VG_REG rose to 0.535 V in 0.15 us and then fell by 116 mV
+at tt while REF_OK glitched once. A copy with the REF_OK delay cut to a
+hundredth (CDELAY 3 x 3 um) released at about 1.1 us after the rail passed
+0.70 V and ended at 0.865 to 0.908 V at tt and 0.977 to 1.011 V at ss_cold,
+but with VREF 9 to 11 percent low at REF_OK (``ramp``, tt) and a fall of
+367 mV after the release at tt. The settled REF_OK is kept, so the 0 dBm
+start waits on a reference that settles faster.
+
+10.53 VG_REG tops out under the carrier at ss_cold
+--------------------------------------------------
+In the copy of note 10.52 at ss_cold, after the release at 1.58 us VG_REG
+reached 0.684 V and then fell to 0.562 V over 0.4 us while the rail stayed
+at 0.95 to 1.0 V, 0.1 V above the set point, and OUT1 stayed at 0.38 V. The
+rail rose again to 1.011 V. The amplifier's output source cannot hold the
+shunt gates near the rail against the current that the 0 dBm carrier drives
+out of them, so the highest VG_REG under the carrier is below the level
+that the shunt range bench holds with a source. The cause is not yet
+confirmed by a block run.
