@@ -231,7 +231,84 @@ allows, so no other loop structure needed a review of its own.
        release level.
      - ``startup`` rows; ``tests/test_transient.py``.
 
-4. Left to the designers
+4. Second landing
+=================
+
+The second landing started at -10 dBm at every corner but rang and crept
+after 10 dB input steps, and its 0 dBm start waited on the reference. The
+plan was changed (band-edge boost with a rate term, settled REF_OK, held
+Miller state) and reviewed again. The table gives each case of both
+reviews with what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1, Q1, Q2
+     - The boosts start at 50 to 60 mV of VFB error, so inside the 5 %
+       band VG_REG moves at about 54 mV/us. Serious.
+     - Not repaired. Three boosts with their own large-area comparators
+       were built and reverted (``doc/failures.rst`` 10.1 to 10.3, 10.6):
+       the best reached 58 mV/us at tt and about 5 mV/us at ss_cold. The
+       copy-based boost is kept.
+     - ``amplifier_band_up`` and ``_down`` at every corner (17 mV step,
+       real VREF, shunt load); ``amplifier_boost_rest`` over 30 seeds.
+       All pending.
+   * - D2
+     - The rail rings at 0.9 MHz after a 10 dB step down although
+       ``loop_ac`` prints 70 degrees. Serious.
+     - A 1 dB step of the whole circuit does not ring at either point, as
+       ``loop_ac`` predicts, and the plant settles in about 25 ns, so the
+       ring is the boosts' large-signal switching, not a missing linear
+       term (``doc/failures.rst`` 10.50). ``loop_ac`` is unchanged.
+     - ``make smallstep`` (README section 3.3).
+   * - D3
+     - The rail creeps back with the 1.8 us nulling zero. Serious.
+     - Not repaired. The plant integrates, so the whole error decays with
+       the zero. A zero at 174 kHz loses the ss_cold margin or needs
+       2.05 to 2.33 uA of amplifier (``doc/failures.rst`` 10.51).
+     - ``make smallstep``, ``make steps``; regulation and rail_trimmed.
+   * - D4, Q3
+     - The rise boost stays on after the rail turns and winds the Miller
+       state up. Serious.
+     - Not repaired. The rate term is not built; the capacitive feeds that
+       were worked through push the wrong way or act too slowly
+       (``doc/failures.rst`` 10.4).
+     - ``make steps`` prints the VG_REG overshoot; ``boost_rate_term`` in
+       ``signoff/pending``.
+   * - D5
+     - ``make steps`` read recovery against the rail's own end. Minor.
+     - Recovery is read against the rail before the step, over a 7.2 us
+       run, and a rail outside the band at the end reads ``never``.
+     - ``tests/test_transient.py``; ``make steps``.
+   * - D6, Q5
+     - At 0 dBm REF_OK rose with VREF 40 % high and the amplifier drove
+       VG_REG to 0 V after the release. Serious.
+     - REF_OK follows the detector through an RC delay, the core's cascode
+       node is held during the start and a switched mirror unit speeds
+       GATE1 (``doc/failures.rst`` 10.20 to 10.26). The amplifier holds
+       OUT1 at a replica level while HOLD is high. REF_OK now rises with
+       VREF within 1 % at tt and ss_cold, but 2 to 3 us after the rail
+       passes 0.70 V, so the 0 dBm start still misses its window
+       (``doc/failures.rst`` 10.52).
+     - ``ref_ok_settled``, ``ref_ok_delay``, ``ref_start_overshoot`` on
+       ``ramp``; ``amplifier_hold_fall`` on ``amp_hold``;
+       ``startup_release_monotonic_*`` and ``startup_window_*`` on
+       ``startup``.
+   * - Q4
+     - A model with one slew rate cannot judge recovery. Serious.
+     - The timed model is not built.
+     - ``signoff/pending``.
+   * - D7
+     - The start-up clamp is two thirds of the macro's area. Minor.
+     - Not yet repaired.
+     - ``signoff/pending``.
+
+5. Left to the designers
 ========================
 
 The review did not check the amplifier's input range against VREF at
