@@ -142,30 +142,35 @@ schematic, 604 s of CPU). The plot is from the same sign-off run.
 
 ### 3.2 Load and input steps
 
-`make steps` runs the whole circuit at tt from the model's settled state and
-writes `doc/steps_tt.csv` and the plot below (record run of 2026-12-23 on
-commit 468c311, schematic, six runs in parallel in about 11 minutes).
-Recovery is the time after the step's start for the rail to stay within 5 %
-of its mean at the end of the run. The aims are 4 us or less and a peak of
-1.32 V or less.
+`make steps` runs the whole circuit at tt from the model's settled state,
+0.8 us before the step and 7.2 us after it, and writes `doc/steps_tt.csv`
+and the plot below (record run of 2026-12-24 on commit 40e1e47, schematic,
+six runs in parallel, 4610 s of CPU in all). Every figure is read on means
+over 20 carrier cycles. Recovery is the time after the step's start for the
+rail to enter and stay within 5 % of the set point, the rail's mean over
+the 0.2 us before the step, to the end of the run. The VG_REG overshoot is
+its largest excursion past its final value in the direction it moved. The
+aims are a recovery of 4 us or less, a peak of 1.32 V or less and an
+overshoot of 20 mV or less.
 
-| Case                              | Rail before | Rail at end | Recovery | Peak    | Lowest  | Hold re-armed |
-|-----------------------------------|-------------|-------------|----------|---------|---------|---------------|
-| -10 dBm, load 1 to 10 uA          | 0.804 V     | 0.797 V     | 0.78 us  | 0.804 V | 0.755 V | no            |
-| -10 dBm, load 10 to 1 uA          | 0.802 V     | 0.803 V     | 0.84 us  | 0.845 V | 0.800 V | no            |
-| 1 uA, input -10 to 0 dBm          | 0.804 V     | 0.780 V     | 4.37 us  | 0.948 V | 0.718 V | no            |
-| 1 uA, input 0 to -10 dBm          | 0.800 V     | 0.749 V     | 1.87 us  | 0.803 V | 0.703 V | no            |
-| 10 uA, input -10 to 0 dBm         | 0.802 V     | 0.810 V     | 2.01 us  | 0.966 V | 0.786 V | no            |
-| 10 uA, input 0 to -10 dBm         | 0.801 V     | 0.780 V     | 2.28 us  | 0.803 V | 0.656 V | no            |
+| Case                              | Set point | Rail at end | Recovery | Peak    | Lowest  | VG_REG overshoot | Hold re-armed |
+|-----------------------------------|-----------|-------------|----------|---------|---------|------------------|---------------|
+| -10 dBm, load 1 to 10 uA          | 0.806 V   | 0.801 V     | 1.10 us  | 0.806 V | 0.757 V | 2 mV             | no            |
+| -10 dBm, load 10 to 1 uA          | 0.804 V   | 0.803 V     | 0.97 us  | 0.848 V | 0.803 V | 2 mV             | no            |
+| 1 uA, input -10 to 0 dBm          | 0.806 V   | 0.774 V     | 6.43 us  | 0.951 V | 0.720 V | 239 mV           | no            |
+| 1 uA, input 0 to -10 dBm          | 0.802 V   | 0.786 V     | 5.47 us  | 0.802 V | 0.705 V | 51 mV            | no            |
+| 10 uA, input -10 to 0 dBm         | 0.804 V   | 0.806 V     | 2.11 us  | 0.969 V | 0.791 V | 195 mV           | no            |
+| 10 uA, input 0 to -10 dBm         | 0.803 V   | 0.797 V     | 3.83 us  | 0.803 V | 0.659 V | 155 mV           | no            |
 
-The recovery figure compares the rail with its own mean at the end, so it
-does not show a rail that has not come back. After both input steps down
-the rail cycles between about 0.70 and 0.80 V, rising slowly and dropping
-fast, with a period of about 1 us until the end of the 5.2 us run, and
-after the input step up at 1 uA it falls from 0.948 V at the load's
-20 mV/us and undershoots. Neither case meets the 5 % recovery about the set
-point within the run (`doc/failures.rst` 9.29). The load steps return to
-within 5 % of 0.80 V, with a slow tail of a few mV per microsecond.
+The load steps and the input steps at 10 uA come back within 4 us. Both
+input steps at 1 uA miss it. After the step up the rise boost stays on
+after the rail has turned and takes VG_REG 239 mV past its final value, so
+the rectifier is cut and the rail falls at the load's rate to 0.720 V,
+rings, and is still 3 % low at the end. After the steps down the rail rings
+near 0.9 MHz as the fall boost switches at the extremes of the error, then
+creeps back with the nulling zero's 1.8 us time constant (`doc/failures.rst`
+10.50, 10.51). The boost's release on the rail's turn is not built, so no
+case meets the 20 mV overshoot aim.
 
 ![Steps at tt](doc/steps_tt.png)
 
