@@ -188,6 +188,32 @@ above the zero is highest at ff_hot, where the plant is weakest. VREF's own
 coupling from the rail enters the loop too, and it sets the lowest margin
 (ss_cold, 0 dBm, 10 uA; `doc/failures.rst` 4.10).
 
+`make smallstep` checks the linearised loop against the whole circuit. It
+steps the input by 1 dB up and down, with a 0.1 us envelope edge, at tt
+from the settled state, and prints VG_REG's overshoot past its final value
+and the ratio of successive peaks of the ring beside loop_ac's crossover
+and margin at the same point. The table gives the record run of 2026-12-24
+on commit 40e1e47 (schematic, four runs in parallel, 1905 s of CPU).
+
+| Step, point            | VG_REG move | Overshoot | Ring ratio | loop_ac crossover | loop_ac margin |
+|------------------------|-------------|-----------|------------|-------------------|----------------|
+| up, -10 dBm, 10 uA     | +12.3 mV    | 6.5 %     | no ring    | 517 kHz           | 71.5 deg       |
+| down, -10 dBm, 10 uA   | -14.4 mV    | 3.4 %     | no ring    | 517 kHz           | 71.5 deg       |
+| up, 0 dBm, 1 uA        | +9.7 mV     | 12.8 %    | no ring    | 595 kHz           | 67.8 deg       |
+| down, 0 dBm, 1 uA      | -9.8 mV     | 5.9 %     | no ring    | 595 kHz           | 67.8 deg       |
+
+No case rings past 0.1 mV, as a margin near 70 degrees predicts, so the
+linearised loop agrees with the transistors in small signal, and loop_ac is
+kept as it is. The 0.9 MHz ring of the 10 dB steps comes from the boosts
+switching at the extremes of the error (`doc/failures.rst` 10.50). After
+each small step the rail comes back toward its set point at a constant
+VG_REG with the nulling zero's 1.8 us time constant, still 5 to 11 mV off
+3 us after the step. The rectifier is nearly a current source, so the plant
+integrates, and with the amplifier's integrator the whole error decays with
+the zero (`doc/failures.rst` 10.51).
+
+![Small steps at tt](doc/smallstep_tt.png)
+
 ## 4. Use
 
 Two commands do all of the set-up and work, from the project's root. The
