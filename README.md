@@ -235,9 +235,11 @@ what is missing and runs `make test`.
 
 Records too long for sign-off are make targets, and their figures are
 written into this README, failures too: `make steps` (load and input steps
-at tt, about 11 minutes with `KAMORA_JOBS=6`, which runs the six cases on
-six cores) and `make startup-long` (the 0 dBm start-up held for 8 us at tt,
-about 10 minutes).
+at tt, about 17 minutes with `KAMORA_JOBS=6`, which runs the six cases on
+six cores), `make smallstep` (1 dB input steps at tt beside loop_ac, about
+10 minutes with `KAMORA_JOBS=4`) and `make startup-long` (the 0 dBm
+start-up held for 8 us at tt, about 10 minutes). `make plots` draws the
+start-up plots from the last sign-off run.
 
 ## 5. Run times
 
