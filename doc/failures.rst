@@ -805,6 +805,69 @@ boost switch is 0.3u/2u, and RUP is lengthened from 626.51 to 630.55 um, so
 the set point is 0.8021, 0.8615 and 0.7328 V at tt, ss_cold and ff_hot, at
 least 28.8 mV inside the window.
 
+10.27 Core far from its final state when the start ends
+-------------------------------------------------------
+The figures of notes 10.27 to 10.30 come from a copy of the ``ramp`` circuit
+and ramps with the core nodes saved (schematic netlist of commit b293868).
+The settling time is the last exit of VREF from 1 percent of its final
+value, counted from the rail passing 0.70 V. On the fast ramp at tt, STARTB
+rises 0.90 us after that point with GATE1 at 0.484 V against 0.374 V final,
+CASC at 0.010 V against 0.051 V and NBIAS at 0.341 V against 0.226 V, because
+the start device runs the bias at about three times its final current. VREF
+then follows GATE1 down with a time constant of about 0.33 us and settles at
+2.07 us. At the operating point each long device of cell 1 has 23.5 fF of
+gate capacitance (94 fF for the string) against 0.7 fF for each short
+device (15 fF), so the charge on GATE1 is nearly all in the long string,
+which sets the drift and keeps its 20 um2. Over the three corners and the
+fast and 1 us ramps the settling time is 1.81 to 2.31 us, of which 0.58 to
+1.41 us is the start itself and the rest the relaxation after it.
+
+10.28 Stronger start device and shorter detector
+------------------------------------------------
+MPSTART at 0.4 and 1 um wide and MNDETECT at 8 um long end the start
+earlier, but the relaxation after STARTB stays at 1.0 to 1.4 us. With both
+(1 um and 8 um) STARTB rises 0.10 to 0.57 us after the rail passes 0.70 V
+and VREF settles at 1.53, 1.49, 1.36, 1.56, 1.54 and 1.32 us (tt, ss_cold
+and ff_hot, fast and 1 us ramps), with peaks of 5.1 to 14.0 percent. The
+stronger start overdrives the bias further, so GATE1 ends the start even
+higher.
+
+10.29 GATE1 boost of other strengths
+------------------------------------
+Without the boost unit (MPSTART 0.15u/6u, MNDETECT 8 um) the relaxation is
+shorter (settling 1.57 us on the fast ramp at tt), but GATE1 lags and VREF
+peaks 29 percent high. Three boost units with the present start device and
+detector put GATE1 still higher at the end of the start and settle at
+2.35 us. A boost ended by its own comparison, a quarter mirror unit against
+a 0.15u/5u NMOS on GATE1 that opens a second switch in series with MPBOOSTSW
+(three boost units, MPSTART 0.4 um, MNDETECT 8 um), settled at 1.80 us at tt
+and 1.98 and 2.41 us at ss_cold (fast and 1 us ramps), with peaks of 16 and
+28 percent at ss_cold. The quarter unit grows with the start's bias
+overdrive, so the comparison trips late and does not land GATE1 on its final
+value.
+
+10.30 Cell 1 on more current at the same gate area
+--------------------------------------------------
+Cell 1 on two mirror units (MPCELL1 repeated, long string 4 x 0.905u/5.59u,
+short string 17 x 9.26u/0.13u, twice and 1.5 times the W/L at 20.2 and
+20.5 um2) shortens the relaxation on the fast ramp at tt from 1.16 to
+0.74 us. With MPSTART 1 um, MNDETECT 8 um, no boost unit and CDELAY 21 x
+21 um, REF_OK comes 1.14, 1.05, 1.38, 1.43, 0.95 and 0.73 us after the rail
+passes 0.70 V (tt, ss_cold and ff_hot, fast and 1 us ramps) with VREF 0.68,
+1.03, 0.11, 0.32, 0.95 and 1.02 percent from final. Three units (4 x
+1.108u/4.56u over 15 x 10.88u/0.13u, CDELAY 19 x 19 um) give 1.06, 0.99,
+1.30, 1.36, 0.87 and 0.67 us with 0.78, 1.07, 0.22, 0.51, 0.57 and
+0.61 percent. Neither meets 1 us at ss_cold, where the start alone takes
+0.54 to 0.63 us. On the 10 us ramp at ff_hot REF_OK rises 4.4 us before the
+rail reaches 0.70 V and VREF is 4.0 to 4.9 percent low, because the shorter
+delay no longer covers the rail still rising. VREF peaks up to 16 percent
+above final at ss_cold and 13 percent at ff_hot. The extra units cost about
+48 nA each at tt and lower VREF by 8 and 13 mV at tt, which would need the
+divider re-centred. The reference is left as it was. Settling within 1 us
+needs both a start that leaves GATE1 within a few millivolts of its final
+value at every corner and a REF_OK that also waits for the rail, and neither
+was reached.
+
 10.40 VG_REG falls after the release at 0 dBm
 ---------------------------------------------
 In a ``startup`` run at tt, 0 dBm and 1 uA (commit b449d5f), HOLD released
