@@ -727,6 +727,22 @@ margin at ss_cold, 0 dBm and 10 uA is 46.5 degrees with the present
 compensation and each boost attempt above took margin from it. A faster
 zero needs the boost settled first.
 
+10.8 Held Miller state lost the -10 dBm start at ss_cold
+--------------------------------------------------------
+With OUT1 held at the replica level (10.5) and the settled REF_OK (10.25),
+the whole-circuit start at -10 dBm and 10 uA (``startup``, schematic,
+commit 40e1e47) ended at 0.904 to 0.917 V at ss_cold against 0.704 to
+0.896 V, a row that the earlier circuit met (0.883 to 0.888 V). The same
+start with the earlier reference ended at 0.907 to 0.921 V, and with the
+earlier amplifier and the new reference at 0.870 to 0.872 V, so the hold is
+the cause. Held at the replica level, VG_REG starts from 0 V at the release
+and climbs at the Miller rate of the first stage, about 35 mV/us at
+ss_cold with the rail 40 to 140 mV above its set point, while the rail
+cycles on the clamp. The amplifier without the hold wound OUT1 low behind
+the clamp and put VG_REG near its level at once. The hold path is taken out
+until the band-edge boost of 10.1 works, and ``amplifier_hold_fall`` is
+pending.
+
 10.20 Reference overshoot from a lagging GATE1
 ----------------------------------------------
 On a 3 V/us ramp to 1.0 V at tt, VREF reached 0.476 V against 0.336 V and
@@ -921,10 +937,7 @@ amplifier of commit 5340a71:
   55.95 degrees, with 2.05 uA at tt.
 
 A zero fast enough for the tail does not fit the output stage's current
-budget with this structure, so the zero stays at 87 kHz. Large steps are
-carried by the boosts, which charge the Miller capacitor itself, so the
-integrator holds the new VG_REG when they let go and the tail is left only
-by the part of the step that the linear path carries.
+budget with this structure, so the zero stays at 87 kHz.
 
 10.52 Hand-over at 0 dBm after the settled REF_OK
 -------------------------------------------------
@@ -955,3 +968,16 @@ shunt gates near the rail against the current that the 0 dBm carrier drives
 out of them, so the highest VG_REG under the carrier is below the level
 that the shunt range bench holds with a source. The cause is not yet
 confirmed by a block run.
+
+10.54 Early trip at ff_hot after the settled REF_OK
+---------------------------------------------------
+With the settled REF_OK the hand-over at -10 dBm and 10 uA comes later at
+ff_hot, and the reference draws less current while it starts, so the rail
+climbs to the overvoltage trip before the release (peak 1.003 V, where the
+earlier circuit peaked at 0.994 V). VG_OV turned on at a 1.0018 V rail
+against the 1.0027 V static trip (``startup``, ff_hot, schematic), a tap
+that led by under 1 mV of rail. Over a start-up the compensated tap
+follows its capacitive ratio, and the trip moves about 24 mV for each
+0.1 percent of tap ratio, so CTOPOV was widened from 55.65 to 55.678 um,
+which raises the trip on a fast edge by about 6 mV and leaves the static
+trip alone.

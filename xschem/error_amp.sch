@@ -615,71 +615,3 @@ C {lab_pin.sym} 2820 210 0 1 {name=l175 sig_type=std_logic lab=VRAIL}
 C {lab_pin.sym} 2780 240 0 0 {name=l176 sig_type=std_logic lab=FALL}
 C {lab_pin.sym} 2820 270 0 1 {name=l177 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 2820 240 0 1 {name=l178 sig_type=std_logic lab=VRAIL}
-T {------------------------------------------------------------
-Start-up hold
-------------------------------------------------------------} 3000 0 0 0 0.3 0.3 {}
-T {While HOLD is high, X is grounded so the first stage cannot sink OUT1, and
-OUT1 is tied to a one-fifth replica of MNOUT fed by a one-fifth copy of
-MPSRC. MNOUT then just sinks the source, and CMILLER holds the charge it
-needs at the release. The replica branch is cut while HOLD is low} 3000 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3040 240 0 0 {name=MPREP
-l=4u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3060 210 0 1 {name=l300 sig_type=std_logic lab=VRAIL}
-C {lab_pin.sym} 3020 240 0 0 {name=l301 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 3060 270 0 1 {name=l302 sig_type=std_logic lab=REPL}
-C {lab_pin.sym} 3060 240 0 1 {name=l303 sig_type=std_logic lab=VRAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 400 0 0 {name=MNREP
-l=2u
-w=0.4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3060 370 0 1 {name=l304 sig_type=std_logic lab=REPL}
-C {lab_pin.sym} 3020 400 0 0 {name=l305 sig_type=std_logic lab=REPL}
-C {lab_pin.sym} 3060 430 0 1 {name=l306 sig_type=std_logic lab=REPLS}
-C {lab_pin.sym} 3060 400 0 1 {name=l307 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 560 0 0 {name=MNREPSW
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3060 530 0 1 {name=l308 sig_type=std_logic lab=REPLS}
-C {lab_pin.sym} 3020 560 0 0 {name=l309 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 3060 590 0 1 {name=l310 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3060 560 0 1 {name=l311 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3340 400 0 0 {name=MNHOLDOUT1
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3360 370 0 1 {name=l312 sig_type=std_logic lab=REPL}
-C {lab_pin.sym} 3320 400 0 0 {name=l313 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 3360 430 0 1 {name=l314 sig_type=std_logic lab=OUT1}
-C {lab_pin.sym} 3360 400 0 1 {name=l315 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3640 400 0 0 {name=MNHOLDX
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3660 370 0 1 {name=l316 sig_type=std_logic lab=X}
-C {lab_pin.sym} 3620 400 0 0 {name=l317 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 3660 430 0 1 {name=l318 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3660 400 0 1 {name=l319 sig_type=std_logic lab=VSS}
-T {0.5u long switches keep their leakage into OUT1 and X small at ff_hot} 3320 500 0 0 0.2 0.2 {}

@@ -40,8 +40,8 @@ C {lab_pin.sym} 60 -510 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {13.78 Mohm} 100 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -700 0 0 {name=CTOPOV
 model=cap_cmim
-w=55.65u
-l=55.65u
+w=55.678u
+l=55.678u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 300 -730 0 1 {name=l7 sig_type=std_logic lab=VRAIL}
