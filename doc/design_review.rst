@@ -290,11 +290,15 @@ reviews with what was built.
        VG_REG to 0 V after the release. Serious.
      - REF_OK follows the detector through an RC delay, the core's cascode
        node is held during the start and a switched mirror unit speeds
-       GATE1 (``doc/failures.rst`` 10.20 to 10.26). The amplifier holds
-       OUT1 at a replica level while HOLD is high. REF_OK now rises with
+       GATE1 (``doc/failures.rst`` 10.20 to 10.30). REF_OK now rises with
        VREF within 1 % at tt and ss_cold, but 2 to 3 us after the rail
        passes 0.70 V, so the 0 dBm start still misses its window
-       (``doc/failures.rst`` 10.52).
+       (``doc/failures.rst`` 10.52). The start-up hold is brought out as
+       HOLD to the amplifier. A hold of OUT1 at a replica level was built
+       and taken out again, because VG_REG then climbs from 0 V at the slow
+       band rate and the -10 dBm start at ss_cold left its window
+       (``doc/failures.rst`` 10.8). The overvoltage tap now lags on a
+       rising rail (``doc/failures.rst`` 10.54).
      - ``ref_ok_settled``, ``ref_ok_delay``, ``ref_start_overshoot`` on
        ``ramp``; ``amplifier_hold_fall`` on ``amp_hold``;
        ``startup_release_monotonic_*`` and ``startup_window_*`` on
