@@ -44,41 +44,37 @@ TRIM0.
 
 The table gives the figures of the specification's rows from the schematic,
 made by `signoff run signoff/kamora.toml` inside the fresh-clone `.ci/run`
-of commit 3f2a099 on this machine (2026-12-23), and again of cedd5a0 with
-the same figures. Every figure is a transistor-level schematic simulation. No
-layout is drawn yet, so none is from an extracted netlist, and the model
-rows have no model yet. `signoff/pending` lists each row that is not met,
-with its figure. The margin is the distance from the worst figure to the
-limit.
+of commit 1ab23ae on this machine (2026-12-24). Every figure is a
+transistor-level schematic simulation. No layout is drawn yet, so none is
+from an extracted netlist, and the model rows have no model yet.
+`signoff/pending` lists each row that is not met, with its figure. The
+margin is the distance from the worst figure to the limit.
 
 | Row                     | Limit            | Worst figure, corner                  | Margin   | Status  |
 |-------------------------|------------------|---------------------------------------|----------|---------|
-| regulation_typical      | 0.76 to 0.84 V   | 0.7993 to 0.8022 V, 4 of 4 points     | 37.8 mV  | met     |
-| regulation              | 0.704 to 0.896 V | 0.7320 to 0.8612 V; 11 of 12 points   | 28.0 mV  | pending |
-| rail_trimmed_low, _high | 0.76 to 0.84 V   | 0.7809 to 0.7979 V; 20 of 24 points   | 20.9 mV  | pending |
-| setpoint                | 0.704 to 0.896 V | 0.7328 V, ff_hot (0.8592 V, ss_cold)  | 28.8 mV  | met     |
-| setpoint_mismatch       | 0.704 to 0.896 V | 0.7685 to 0.8370 V, tt, 30 seeds      | 59.0 mV  | met     |
-| trim_span_down          | 14 % or more     | 15.8 %, tt                            | 1.8 %    | met     |
-| trim_span_up            | 14 % or more     | 14.75 %, tt                           | 0.75 %   | met     |
+| regulation_typical      | 0.76 to 0.84 V   | 0.8014 to 0.8044 V, 4 of 4 points     | 35.6 mV  | met     |
+| regulation              | 0.704 to 0.896 V | 0.7319 to 0.8635 V; 11 of 12 points   | 27.9 mV  | pending |
+| rail_trimmed_low, _high | 0.76 to 0.84 V   | 0.7832 to 0.7980 V; 20 of 24 points   | 23.2 mV  | pending |
+| setpoint                | 0.704 to 0.896 V | 0.7328 V, ff_hot (0.8615 V, ss_cold)  | 28.8 mV  | met     |
+| setpoint_mismatch       | 0.704 to 0.896 V | 0.7723 to 0.8412 V, tt, 30 seeds      | 54.8 mV  | met     |
+| trim_span_down          | 14 % or more     | 15.76 %, tt                           | 1.76 %   | met     |
+| trim_span_up            | 14 % or more     | 14.71 %, tt                           | 0.71 %   | met     |
 | sensitivity             | 10 uA or more    | 22.1 uA, ss_cold                      | 12.1 uA  | met     |
 | overvoltage             | 1.32 V or less   | 1.20 V (the preset), both starts      | 0.12 V   | met     |
-| control_current         | 3 uA or less     | 2.46 uA, tt                           | 0.54 uA  | met     |
-| phase_margin            | 45 deg or more   | 46.4 deg, ss_cold, 0 dBm, 10 uA       | 1.4 deg  | met     |
-| reference_start         | 5 us or less     | 3.14 us, ss_cold                      | 1.86 us  | met     |
-| amplifier_start         | 5 us or less     | 2.85 us, ss_cold                      | 2.15 us  | met     |
+| control_current         | 3 uA or less     | 2.47 uA, tt                           | 0.53 uA  | met     |
+| phase_margin            | 45 deg or more   | 49.7 deg, ff_hot, 0 dBm, 10 uA        | 4.7 deg  | met     |
+| reference_start         | 5 us or less     | 2.75 us, tt                           | 2.25 us  | met     |
+| amplifier_start         | 5 us or less     | 2.74 us, ss_cold                      | 2.26 us  | met     |
 | sensitivity_stretch     | 10 uA at -13 dBm | 15.6 uA, tt                           | 5.6 uA   | met     |
-| efficiency_stretch      | 30 % or more     | 30.6 %, tt                            | 0.6 %    | met     |
+| efficiency_stretch      | 30 % or more     | 30.55 %, tt                           | 0.55 %   | met     |
 | model and logic rows    | see limits file  | not built                             |          | pending |
 
-The reference is built on two threshold differences in series, so the
-untrimmed set point spreads from 0.7328 V at ff_hot to 0.8592 V at ss_cold
-(0.7060 to 0.8938 V with the earlier reference), and every settled regulate
-point lies inside the window with 28 mV to spare. The rail runs preset the
-shunt gate with the charge it holds under the carrier, read from the
-rectifier block runs (`doc/failures.rst` 9.25). Some 0 dBm points still end
-their 300 cycles in the loop's settling, so ss_cold at 0 dBm and 10 uA and
-four rail_trimmed points gave no rail within the three restarts. The
-regulate plot below is from the same run.
+The reference now holds REF_OK until VREF has settled, which delays the
+hand-over of the shunts and leaves the 0 dBm start outside its window at tt
+and ss_cold (section 3.1). Some 0 dBm rail points still end their 300
+cycles in the loop's slow settling, so ss_cold at 0 dBm and 10 uA and four
+rail_trimmed points gave no rail within the three restarts
+(`doc/failures.rst` 10.51).
 
 The design review's own rows are in `signoff/kamora.toml`. The table below
 gives the main ones from the same run.
@@ -87,18 +83,29 @@ gives the main ones from the same run.
 |-----------------------------|--------------------|-----------------------------------|---------|
 | amplifier_gain              | 60 dB or more      | 68.2 dB, ff_hot                   | met     |
 | amplifier_ramp_up, _down    | 100 mV/us or more  | 193 and 224 mV/us, ss_cold        | met     |
+| amplifier_band_up, _down    | 100 mV/us or more  | 5.8 and 5.9 mV/us, ss_cold        | pending |
+| amplifier_boost_rest        | 2 nA or less, 30 seeds, tt | 0.34 nA                   | met     |
+| amplifier_hold_fall         | 5 mV or less       | 0.40 mV, ss_cold                  | met     |
 | amplifier_current           | 2.0 uA or less, tt | 1.82 uA                           | met     |
-| loop_crossover              | 200 kHz or more    | 323 kHz, ff_hot, 0 dBm, 1 uA      | met     |
+| loop_crossover              | 200 kHz or more    | 319 kHz, ff_hot, 0 dBm, 1 uA      | met     |
+| ref_ok_settled              | 1 % or less        | 1.40 %, ff_hot (10 us ramp)       | pending |
+| ref_ok_delay                | 1 us or less       | 2.98 us, ss_cold                  | pending |
+| ref_start_overshoot         | 1 % or less        | 15.3 %, ss_cold (10 us ramp)      | pending |
 | clamp_trip_level            | 0.92 to 1.10 V     | 0.968 to 1.075 V                  | met     |
-| clamp_trip_delay            | 50 ns or less      | 38.1 ns, ss_cold                  | met     |
-| clamp_step_on               | 25 ns or less      | 12.1 ns, tt                       | met     |
-| clamp_ramp_lead             | 0 mV or less       | -6.3 mV, ff_hot                   | met     |
+| clamp_trip_delay            | 50 ns or less      | 38.3 ns, ss_cold                  | met     |
+| clamp_step_on               | 25 ns or less      | 12.3 ns, tt                       | met     |
+| clamp_ramp_lead             | 0 mV or less       | -9.2 mV, ff_hot                   | met     |
 | hold_release, hold_rearm    | 0.62 to 0.70 V, 0.50 to 0.55 V | 0.655 to 0.684 V, 0.517 to 0.541 V | met |
 | brownout_rearm              | re-armed           | not at ss_cold                    | pending |
 | clamp_current               | 0.3 uA or less, tt | 0.296 uA                          | met     |
-| control_current_corners     | 3.6 uA or less     | 4.27 uA, ff_hot                   | pending |
-| regulate_end_codes_low      | 0.62 to 0.92 V     | 0.612 V, ff_hot                   | pending |
-| regulate_end_codes_high     | 0.62 to 0.92 V     | no rail at ss_cold (sets 0.986 V) | pending |
+| control_current_corners     | 3.6 uA or less     | 4.26 uA, ff_hot                   | pending |
+| regulate_end_codes_low      | 0.62 to 0.92 V     | no rail at ff_hot                 | pending |
+| regulate_end_codes_high     | 0.62 to 0.92 V     | 0.9215 V, tt; no rail at ss_cold  | pending |
+
+The boost-at-rest row runs its 30 seeds at tt, as sign-off runs mismatch
+rows. Block runs of the same bench at ff_hot gave 9.9 to 25.9 nA of push at
+the balance over the 30 seeds, from the copy-based boost's leakage at 85 C,
+so the boost is not off at rest there.
 
 The rail benches print the static model's prediction (`model_rail_v`)
 beside the transistor rail. The figure below shows the regulate runs at tt
@@ -114,38 +121,47 @@ the grey window. Each trace is the run that was accepted.
 The `startup` bench runs the whole circuit from every node at 0 V, for 15 us
 at -10 dBm with 10 uA and for 3 us at 0 dBm with 1 uA. The rail at the end
 is given as the lowest and highest 20-cycle mean over the last 0.5 us. The
-table gives the figures of the same fresh-clone sign-off run (schematic).
+release fall is the largest drop of VG_REG below its running maximum from
+the hold's release to the end of the run. The table gives the figures of
+the same fresh-clone sign-off run (schematic, commit 1ab23ae).
 
-| Corner  | Input, load     | Rail at the end     | Settled (5 %) | Peak    | VG_OV on below release | Status  |
-|---------|-----------------|---------------------|---------------|---------|------------------------|---------|
-| tt      | -10 dBm, 10 uA  | 0.7996 to 0.7997 V  | 7.67 us       | 1.085 V | none                   | met     |
-| tt      | 0 dBm, 1 uA     | 0.849 to 0.889 V    | 2.29 us       | 1.156 V | 22.2 ns                | met     |
-| ss_cold | -10 dBm, 10 uA  | 0.883 to 0.888 V    | 11.28 us      | 1.031 V | 41.4 ns                | met     |
-| ss_cold | 0 dBm, 1 uA     | 0.861 to 1.086 V    | 2.99 us       | 1.105 V | 43.5 ns                | pending |
-| ff_hot  | -10 dBm, 10 uA  | 0.7328 V            | 5.74 us       | 0.994 V | none                   | met     |
-| ff_hot  | 0 dBm, 1 uA     | 0.766 to 1.027 V    | 2.91 us       | 1.055 V | 24.4 ns                | pending |
+| Corner  | Input, load     | Rail at the end     | Settled (5 %) | Peak    | VG_OV on below release | Release fall | Status  |
+|---------|-----------------|---------------------|---------------|---------|------------------------|--------------|---------|
+| tt      | -10 dBm, 10 uA  | 0.8014 to 0.8016 V  | 8.56 us       | 1.108 V | 21.3 ns                | 719 mV       | met     |
+| tt      | 0 dBm, 1 uA     | 0.854 to 0.966 V    | not settled   | 1.164 V | 21.3 ns                | 231 mV       | pending |
+| ss_cold | -10 dBm, 10 uA  | 0.870 to 0.872 V    | 9.75 us       | 1.033 V | 39.1 ns                | 122 mV       | met     |
+| ss_cold | 0 dBm, 1 uA     | 0.863 to 1.091 V    | 2.97 us       | 1.108 V | 41.5 ns                | 60 mV        | pending |
+| ff_hot  | -10 dBm, 10 uA  | 0.7327 V            | 3.98 us       | 1.006 V | 23.5 ns                | 269 mV       | met     |
+| ff_hot  | 0 dBm, 1 uA     | 0.788 to 0.851 V    | 2.46 us       | 1.060 V | 24.0 ns                | 191 mV       | met     |
 
-VG_OV never turned on below the corner's static trip before the rail had
-reached it. At -10 dBm every corner now ends inside the window: with the
-ss_cold set point at 0.859 V, 42 mV under the overvoltage release, the rail
-no longer relaxes on the clamp there, although at 15 us it is still 25 mV
-above the set point. At 0 dBm the hold waits for REF_OK, which comes later
-from the threshold-difference reference (2.2 to 2.4 us into the ramp bench
-at ss_cold and ff_hot, 1.9 us at tt), and at those two corners the rail is
-still relaxing on the clamp at 3 us. A settled figure near the end of a run
-(2.9 to 3.0 us) marks a rail that has not settled. `make startup-long`
-holds the tt case at 0 dBm for 8 us, where the rail ends at 0.807 to
-0.810 V and settles at 4.12 us (record run of 2026-12-23 on commit 468c311,
-schematic, 604 s of CPU). The plot is from the same sign-off run.
+The status gives the window rows. The release-fall rows (10 mV or less) are
+missed at every corner and are pending. VG_OV never turned on below the
+corner's static trip before the rail had reached it. At -10 dBm every
+corner ends inside the untrimmed window. At 0 dBm the rail reaches the
+overvoltage trip about 0.3 us into the start and cycles on the clamp until
+REF_OK, which now rises only once VREF has settled, 2.2 us into the start
+at tt and 2.8 us at ss_cold (plot below). Once the shunts are handed over
+the rail falls at only about 70 mV/us, so it is still above the window at
+3 us at tt and ss_cold. After the release VG_REG jumps and falls back,
+because the amplifier winds OUT1 behind the hold. A hold of OUT1 at a
+replica level was built and gave a monotonic release in the block bench,
+but VG_REG then climbs from 0 V at the first stage's slow band rate and the
+-10 dBm start at ss_cold ended at 0.904 to 0.917 V, so it was taken out
+(`doc/failures.rst` 10.8, 10.52). The plots are from the same sign-off run.
 
 ![Start-up at tt](doc/startup_tt.png)
+
+![Start-up at 0 dBm, tt and ss_cold](doc/startup_0dbm.png)
 
 ### 3.2 Load and input steps
 
 `make steps` runs the whole circuit at tt from the model's settled state,
 0.8 us before the step and 7.2 us after it, and writes `doc/steps_tt.csv`
 and the plot below (record run of 2026-12-24 on commit 40e1e47, schematic,
-six runs in parallel, 4610 s of CPU in all). Every figure is read on means
+six runs in parallel, 4610 s of CPU in all). That commit's amplifier also
+held a hold path for OUT1, off in these runs, which was later taken out
+together with a change of the overvoltage tap; the record has not been run
+again on the final circuit. Every figure is read on means
 over 20 carrier cycles. Recovery is the time after the step's start for the
 rail to enter and stay within 5 % of the set point, the rail's mean over
 the 0.2 us before the step, to the end of the run. The VG_REG overshoot is
@@ -180,20 +196,22 @@ case meets the 20 mV overshoot aim.
 end is linearised from block runs there: the plant is the rectifier's
 output current per volt of VG_REG and its output resistance at the operating
 point, from runs with the rail and the gate held. Over the twelve points the
-phase margin is 46.4 to 76.3 degrees and the crossover 323 kHz to 1.24 MHz
-(the same fresh-clone sign-off run). The built loop is the plan's two-stage
-Miller loop, with a slew boost that adds current once the input pair's
-currents split beyond 3:2. Half of the nulling resistor is rppd, so the gain
-above the zero is highest at ff_hot, where the plant is weakest. VREF's own
-coupling from the rail enters the loop too, and it sets the lowest margin
-(ss_cold, 0 dBm, 10 uA; `doc/failures.rst` 4.10).
+phase margin is 49.7 to 76.8 degrees and the crossover 319 kHz to 1.27 MHz
+(the fresh-clone sign-off run of commit 1ab23ae). The built loop is the
+plan's two-stage Miller loop, with a slew boost that adds current once the
+input pair's currents split well outside the 5 % band. Half of the nulling
+resistor is rppd, so the gain above the zero is highest at ff_hot, where the
+plant is weakest. VREF's own coupling from the rail enters the loop too
+(`doc/failures.rst` 4.10). The lowest margin is now at ff_hot, 0 dBm and
+10 uA.
 
 `make smallstep` checks the linearised loop against the whole circuit. It
 steps the input by 1 dB up and down, with a 0.1 us envelope edge, at tt
 from the settled state, and prints VG_REG's overshoot past its final value
 and the ratio of successive peaks of the ring beside loop_ac's crossover
 and margin at the same point. The table gives the record run of 2026-12-24
-on commit 40e1e47 (schematic, four runs in parallel, 1905 s of CPU).
+on commit 40e1e47 (schematic, four runs in parallel, 1905 s of CPU), with
+the same caveat as the steps record.
 
 | Step, point            | VG_REG move | Overshoot | Ring ratio | loop_ac crossover | loop_ac margin |
 |------------------------|-------------|-----------|------------|-------------------|----------------|
@@ -243,28 +261,26 @@ start-up plots from the last sign-off run.
 
 ## 5. Run times
 
-CPU times are from the fresh-clone `.ci/run` of commit 3f2a099
-(2026-12-23, 8 cores, empty HOME), one ngspice thread a run, with the other
+CPU times are from the fresh-clone `.ci/run` of commit 1ab23ae
+(2026-12-24, 8 cores, empty HOME), one ngspice thread a run, with the other
 runs sharing the cores.
 
 | Run                                                          | CPU time                    |
 |--------------------------------------------------------------|-----------------------------|
-| One regulate point that settles on its first run             | 52 to 73 s                  |
-| One regulate point accepted after one or two restarts        | 83 to 138 s                 |
-| Start-up, 15 us at -10 dBm and 10 uA                         | 1013 to 1067 s              |
-| Start-up, 3 us at 0 dBm and 1 uA                             | 219 to 261 s                |
-| One step run, 6 us with its settled state (`make steps`)     | about 600 s (3576 s for six, before the trapezoidal rule) |
-| `signoff run signoff/kamora.toml`, spec check, 8 cores       | 27.2 min wall (1633 s)      |
+| One regulate or rail_trimmed point, first run                | 66 to 110 s                 |
+| One point with restarts, or one that gave no rail            | 118 to 290 s                |
+| Start-up, 15 us at -10 dBm and 10 uA                         | 1449 to 1468 s              |
+| Start-up, 3 us at 0 dBm and 1 uA                             | 335 to 402 s                |
+| Step run, 8 us with its settled state (`make steps`)         | 4610 s for six              |
+| Small-step run, 3.8 us with loop_ac (`make smallstep`)       | 1905 s for four             |
+| `signoff run signoff/kamora.toml`, spec check, 8 cores       | 36.3 min wall (2179 s)      |
 
 The start-up runs at -10 dBm are the longest. They integrate with the
-trapezoidal rule, which reads the same start-up with about a third fewer
-time points than gear at the project's tolerance (`doc/failures.rst` 1.3).
-Sign-off starts runs in row order, so the start-up rows come first among
-the project's rows, after the specification's own. The planted faults took
-76 s after the spec check, and the whole `.ci/run` took 28.8 minutes of wall
-time (1728 s). A second fresh-clone run, of commit cedd5a0 with only the
-README and the records changed, gave the same figures in 1697 s (spec check
-1608 s, faults 71 s).
+trapezoidal rule (`doc/failures.rst` 1.3). Sign-off starts the project's
+rows after the specification's own, so these runs start about 13 minutes
+in and end the spec check. The planted faults took 121 s after it, and the
+whole `.ci/run` took 38.8 minutes of wall time (2330 s), inside the
+45-minute budget.
 
 ## 6. Layout of the project
 
