@@ -280,7 +280,10 @@ trapezoidal rule (`doc/failures.rst` 1.3). Sign-off starts the project's
 rows after the specification's own, so these runs start about 13 minutes
 in and end the spec check. The planted faults took 121 s after it, and the
 whole `.ci/run` took 38.8 minutes of wall time (2330 s), inside the
-45-minute budget.
+45-minute budget. That run ended SIGNOFF FAIL only because one new row was
+not yet listed in `signoff/pending`. A second fresh-clone run, of commit
+b991c61 with the pending list completed, ended SIGNOFF OPEN with the same
+figures in 2504 s (41.7 minutes, faults 107 s).
 
 ## 6. Layout of the project
 
