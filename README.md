@@ -59,7 +59,7 @@ margin is the distance from the worst figure to the limit.
 | setpoint_mismatch       | 0.704 to 0.896 V | 0.7723 to 0.8412 V, tt, 30 seeds      | 54.8 mV  | met     |
 | trim_span_down          | 14 % or more     | 15.76 %, tt                           | 1.76 %   | met     |
 | trim_span_up            | 14 % or more     | 14.71 %, tt                           | 0.71 %   | met     |
-| sensitivity             | 10 uA or more    | 22.1 uA, ss_cold                      | 12.1 uA  | met     |
+| sensitivity             | 10 uA or more    | 22.1 uA, ss_cold, trimmed code        | 12.1 uA  | met     |
 | overvoltage             | 1.32 V or less   | 1.20 V (the preset), both starts      | 0.12 V   | met     |
 | control_current         | 3 uA or less     | 2.47 uA, tt                           | 0.53 uA  | met     |
 | phase_margin            | 45 deg or more   | 49.7 deg, ff_hot, 0 dBm, 10 uA        | 4.7 deg  | met     |
@@ -68,6 +68,10 @@ margin is the distance from the worst figure to the limit.
 | sensitivity_stretch     | 10 uA at -13 dBm | 15.6 uA, tt                           | 5.6 uA   | met     |
 | efficiency_stretch      | 30 % or more     | 30.55 %, tt                           | 0.55 %   | met     |
 | model and logic rows    | see limits file  | not built                             |          | pending |
+
+The sensitivity row holds for a trimmed part (the code found at 27 C). At
+TRIM=16 it fails at ff_hot, where the set point (0.7328 V) lies below the
+held 0.76 V and the shunts take the current.
 
 The reference now holds REF_OK until VREF has settled, which delays the
 hand-over of the shunts and leaves the 0 dBm start outside its window at tt
@@ -177,6 +181,10 @@ overshoot of 20 mV or less.
 | 1 uA, input 0 to -10 dBm          | 0.802 V   | 0.786 V     | 5.47 us  | 0.802 V | 0.705 V | 51 mV            | no            |
 | 10 uA, input -10 to 0 dBm         | 0.804 V   | 0.806 V     | 2.11 us  | 0.969 V | 0.791 V | 195 mV           | no            |
 | 10 uA, input 0 to -10 dBm         | 0.803 V   | 0.797 V     | 3.83 us  | 0.803 V | 0.659 V | 155 mV           | no            |
+
+Both input steps at 1 uA fail the specification's 5 us recovery, on the
+recorded commit and on the final circuit (5.98 us up and 5.45 us down, the
+two cases alone at tt on commit 92b53db, schematic).
 
 The load steps and the input steps at 10 uA come back within 4 us. Both
 input steps at 1 uA miss it. After the step up the rise boost stays on
